@@ -1,0 +1,38 @@
+XSCHEM = xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS = lpf_rmos lpf_ota lpf_vc2 lpf_bias
+NETLISTS = $(CELLS:%=build/xschem/%.spice)
+CORNERS = tt ss_cold ff_hot
+CONFIG = signoff/lpf.toml
+
+.PHONY: all netlists sim test unit signoff fit op clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Runs started in the same second share xschem's undo files, so each keeps its undo in memory.
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set undo_type memory' -o build/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+sim: netlists
+	signoff sim $(CONFIG) func --corner tt
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+test: unit signoff
+
+fit: netlists
+	@for corner in $(CORNERS); do signoff sim $(CONFIG) fit --corner $$corner || exit 1; done
+
+op: netlists
+	@for corner in $(CORNERS); do signoff sim $(CONFIG) vc2_op --corner $$corner || exit 1; done
+	signoff sim $(CONFIG) ota_op --corner ss_cold
+
+clean:
+	rm -rf build

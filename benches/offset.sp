@@ -1,0 +1,39 @@
+* Differential output offset at VC1 = 1.05 V, both ranges
+.include ../spice/lpf.spice
+
+* SUPPLIES AND REFERENCES
+vdd vdd 0 {vdd}
+vddio vddio 0 {vddio}
+vcm vcm_source 0 0.45
+rcm vcm_source vcm 500
+vvc1 vc1_source 0 1.05
+rvc1 vc1_source vc1 10k
+ibias vdd ibias 10u
+ribias vdd ibias 10meg
+
+* INPUTS AT COMMON MODE
+vinp inp_source 0 0.45
+vinn inn_source 0 0.45
+rinp inp_source inp 200
+rinn inn_source inn 200
+
+* RANGE AND LOAD
+vrange range_source 0 {rangelevel * vddio}
+.param rangelevel=0
+rrange range_source range 1k
+xdut inp inn outp outn vcm vc1 ibias range vdd vddio 0 lpf
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+
+.control
+set num_threads=1
+op
+let vos_100k_mv = (v(outp) - v(outn)) * 1000
+print vos_100k_mv
+alterparam rangelevel=1
+reset
+op
+let vos_400k_mv = (v(outp) - v(outn)) * 1000
+print vos_400k_mv
+.endc
+.end

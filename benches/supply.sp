@@ -1,0 +1,45 @@
+* Idle current from both supplies, reference included, both ranges
+.include ../spice/lpf.spice
+
+* SUPPLIES AND REFERENCES
+vdd vdd 0 {vdd}
+vddio vddio 0 {vddio}
+vcm vcm_source 0 0.45
+rcm vcm_source vcm 500
+vvc1 vc1_source 0 1.3
+rvc1 vc1_source vc1 10k
+ibias vdd ibias 10u
+ribias vdd ibias 10meg
+
+* INPUTS AT COMMON MODE
+vinp inp_source 0 0.45
+vinn inn_source 0 0.45
+rinp inp_source inp 200
+rinn inn_source inn 200
+
+* RANGE AND LOAD
+vrange range_source 0 {rangelevel * vddio}
+.param rangelevel=0
+rrange range_source range 1k
+xdut inp inn outp outn vcm vc1 ibias range vdd vddio 0 lpf
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+
+* The operating point can fall back to a transient one without a word, so the
+* current is averaged over the end of a transient instead.
+.control
+set num_threads=1
+tran 100n 60u
+meas tran idd_100k avg i(vdd) from=40u to=60u
+meas tran iddio_100k avg i(vddio) from=40u to=60u
+let itot_ua = -(idd_100k + iddio_100k) * 1e6
+print itot_ua
+alterparam rangelevel=1
+reset
+tran 100n 60u
+meas tran idd_400k avg i(vdd) from=40u to=60u
+meas tran iddio_400k avg i(vddio) from=40u to=60u
+let itot_ua = -(idd_400k + iddio_400k) * 1e6
+print itot_ua
+.endc
+.end
