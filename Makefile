@@ -10,6 +10,10 @@ all: netlists
 
 netlists: $(NETLISTS)
 
+# Typed out by their scripts
+cells/lpf_ota.sch cells/lpf_bias.sch: cells/%.sch: cells/gen/%.tcl cells/gen/sch.tcl
+	tclsh $< $@
+
 # Runs started in the same second share xschem's undo files, so each keeps its undo in memory.
 build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem

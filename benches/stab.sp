@@ -1,0 +1,152 @@
+* DM and CM loop gain of both OTAs inside lpf_core by Tian's method
+
+* PROBED INTEGRATORS
+* These are defined ahead of lpf_core.spice, so ngspice keeps them and ignores the
+* product definitions of the same names with a warning. Each one breaks the loop
+* between its OTA and the feedback network that lpf_integrator.spice defines.
+.subckt lpf_int1 SA SB OA OB VCM IB VDD VSS
+xota SB SA ta tb VCM IB VDD VSS lpf_ota
+vpa ta OA dc 0 ac 0
+vpb tb OB dc 0 ac 0
+ipa 0 OA dc 0 ac 0
+ipb 0 OB dc 0 ac 0
+xnet SA SB OA OB VSS lpf_int1_net
+.ends lpf_int1
+
+.subckt lpf_int2 SA SB OA OB VCM IB VDD VSS
+xota SB SA ta tb VCM IB VDD VSS lpf_ota
+vpa ta OA dc 0 ac 0
+vpb tb OB dc 0 ac 0
+ipa 0 OA dc 0 ac 0
+ipb 0 OB dc 0 ac 0
+xnet SA SB OA OB VSS lpf_int2_net
+.ends lpf_int2
+
+.include ../spice/lpf_core.spice
+
+* SUPPLIES AND REFERENCES
+vdd vdd 0 {vdd}
+vddio vddio 0 {vddio}
+vcm vcm_source 0 dc 0.45 ac 0
+rcm vcm_source vcm 500
+vvc1 vc1_source 0 0.9
+rvc1 vc1_source vc1 10k
+ibias vdd ibias 10u
+ribias vdd ibias 10meg
+
+* INPUTS AT COMMON MODE
+vinp inp_source 0 0.45
+vinn inn_source 0 0.45
+rinp inp_source inp 200
+rinn inn_source inn 200
+
+* RANGE SELECT
+vsello sello_source 0 {vddio}
+vselhi selhi_source 0 0
+rsello sello_source sel_lo 1k
+rselhi selhi_source sel_hi 1k
+
+* CORE AND ADC LOAD
+xdut inp inn outp outn vcm vc1 ibias sel_lo sel_hi vdd vddio 0 lpf_core
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 mf=1 m=1
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 mf=1 m=1
+
+.control
+set num_threads=1
+let vio = @vsello[dc]
+
+foreach range 100k 400k
+  strcmp low $range 100k
+  if $low ne 0
+    alter vsello dc = 0
+    alter vselhi dc = $&vio
+  end
+
+  foreach vc1 0.9 1.3 1.7
+    alter vvc1 dc = $vc1
+
+    foreach ota 1 2
+      set pa = v.xdut.xint{$ota}.vpa
+      set pb = v.xdut.xint{$ota}.vpb
+      set qa = i.xdut.xint{$ota}.ipa
+      set qb = i.xdut.xint{$ota}.ipb
+      if $ota = 1
+        set oa = xdut.o1a
+        set ob = xdut.o1b
+      else
+        set oa = outp
+        set ob = outn
+      end
+      echo "range $range, vc1 $vc1 V, OTA$ota"
+
+      * DM VOLTAGE INJECTION
+      alter $pa acmag = 0.5
+      alter $pb acmag = 0.5
+      alter $pb acphase = 180
+      ac dec 20 1k 1g
+      let va = v(xdut.xint{$ota}.ta) - v(xdut.xint{$ota}.tb)
+      let vb = v($oa) - v($ob)
+      let tv = -va / vb
+      set vplot = $curplot
+      alter $pa acmag = 0
+      alter $pb acmag = 0
+
+      * DM CURRENT INJECTION
+      alter $qa acmag = 0.5
+      alter $qb acmag = 0.5
+      alter $qb acphase = 180
+      ac dec 20 1k 1g
+      let ia = i($pa) - i($pb)
+      let ti = -ia / (ia + 1)
+      alter $qa acmag = 0
+      alter $qb acmag = 0
+
+      * DM LOOP GAIN
+      * The feedback factor is close to one above the corner, so the loop's unity-gain
+      * frequency is printed as the OTA's GBW under load. It errs low.
+      let tvv = {$vplot}.tv
+      let loop = (tvv * ti - 1) / (tvv + ti + 2)
+      let loop_db = db(loop)
+      let loop_deg = 180 / pi * cph(loop)
+      let crossing = 0
+      meas ac crossing when loop_db = 0 fall = last
+      if crossing > 0
+        meas ac phase_at find loop_deg at = crossing
+        let pm_dm_deg = 180 + phase_at
+        let gbw{$ota}_mhz = crossing / 1e6
+      else
+        echo "DM loop gain never falls through unity"
+        let pm_dm_deg = -999
+        let gbw{$ota}_mhz = 0
+      end
+      print pm_dm_deg
+      print gbw{$ota}_mhz
+    end
+
+    * CM LOOP GAIN
+    * The CMFB loop closes inside lpf_ota, so a break at the OTA pins does not
+    * cut it. The sense node follows VCM as T / (1 + T), from which T is taken.
+    alter vcm acmag = 1
+    ac dec 20 1k 1g
+    alter vcm acmag = 0
+    foreach ota 1 2
+      echo "range $range, vc1 $vc1 V, OTA$ota CMFB"
+      let follow = v(xdut.xint{$ota}.xota.vcs) / v(vcm)
+      let loop = follow / (1 - follow)
+      let loop_db = db(loop)
+      let loop_deg = 180 / pi * cph(loop)
+      let crossing = 0
+      meas ac crossing when loop_db = 0 fall = last
+      if crossing > 0
+        meas ac phase_at find loop_deg at = crossing
+        let pm_cm_deg = 180 + phase_at
+      else
+        echo "CM loop gain never falls through unity"
+        let pm_cm_deg = -999
+      end
+      print pm_cm_deg
+    end
+  end
+end
+.endc
+.end
