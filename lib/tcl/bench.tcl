@@ -92,7 +92,7 @@ repeat @STEPS@
   alter vvc1 dc = $&middle
   ac lin 3 @START@ @F0@
   let gain = mag(v(outp) - v(outn))
-  if gain[2] < gain[0] * 0.70710678
+  if gain[2] < gain[0] * 0.70794578
     let low = middle
   else
     let high = middle
