@@ -9,7 +9,10 @@ set vc1 1.3
 set tolerance 0.005
 set commonModeLimit 0.02
 set observe 150e-6
-set nodes {outp outn xdut.xcore.o1a xdut.xcore.o1b}
+set outputs {outp outn xdut.xcore.o1a xdut.xcore.o1b}
+
+# VC2 is watched too, because with no input the outputs sit at VCM whatever VC2 is.
+set nodes [list {*}$outputs xdut.xcore.vc2]
 
 # CASES
 # name, core ramp start and length, I/O ramp start and length, kind
@@ -43,7 +46,7 @@ foreach {name coreStart coreRamp ioStart ioRamp kind} $cases {
             set sourceN "binn inn_source 0 v = 0.45 - $burst"
         }
         outputs_high {
-            foreach node $nodes {
+            foreach node $outputs {
                 lappend extra ".ic v($node)=$vdd"
             }
         }
@@ -80,7 +83,7 @@ wrdata @RECORD@ @NODES@
     set columns [dict create]
     foreach row [::lpf::spice::table $record] {
         lappend time [lindex $row 0]
-        foreach node [list {*}$nodes vcm] index {1 3 5 7 9} {
+        foreach node [list {*}$nodes vcm] index {1 3 5 7 9 11} {
             dict lappend columns $node [lindex $row $index]
         }
     }
@@ -91,7 +94,7 @@ wrdata @RECORD@ @NODES@
     foreach node $nodes {
         set values [dict get $columns $node]
         set final [lindex $values end]
-        if {abs($final - $finalVcm) > $commonModeLimit} {
+        if {$node in $outputs && abs($final - $finalVcm) > $commonModeLimit} {
             lappend latched [format "%s at %.3f V" $node $final]
             continue
         }

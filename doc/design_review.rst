@@ -122,3 +122,35 @@ Second review
        checked at 20 MHz, and CLK stopped in ``func`` and ``start`` once the
        range is latched.
      - Waits for lpf_ctrl. Listed in ``signoff/pending``.
+
+Changes to the plan
+-------------------
+
+Two changes to the architecture were made while the composite was designed.
+Neither has yet had a review by reviewers who had no part in it, and both are
+listed in ``signoff/pending`` until they have.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - M2's range switch at the VCM end. The idle network's M2 channels follow
+       the drive through the idle R2, and their gate charge pumps VC2 at twice
+       the tone (15 mV peak, THD of -28 dB at tt in the 100 kHz range).
+     - Blocks thd_100k
+     - The switch sits between the middle node and M2, and M2's source is on
+       VCM.
+     - ``rmos`` and ``thd`` at every corner
+   * - C2
+     - VC2 as a 25 nA node loaded by about 65 pF of M2 gates. It needs
+       milliseconds to start, and the active 400 kHz network pumps it at twice
+       the tone.
+     - Blocks startup and thd_400k_stretch
+     - A buffer in lpf_vc2 drives VC2 from the replica node.
+     - ``start`` watches VC2 as well as the outputs; ``rmos`` and ``thd``

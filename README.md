@@ -1,0 +1,83 @@
+# reetune-lpf
+
+reetune-lpf is a fully differential second-order Butterworth low-pass MOSFET-C
+filter on SKY130. It sits in front of the droop-sensing ADC of a processor's
+on-die supply monitor. A pin selects a 100 kHz or a 400 kHz corner, and the pin
+VC1 tunes it. Every filter resistor is a sub-threshold R-MOSFET composite
+(Worapishet and Khumsat, "Analysis and Design of Sub-Threshold R-MOSFET Tunable
+Resistor", IEICE Transactions on Electronics, vol. E92-C, sections 2.2 and 2.3)
+whose auxiliary gate VC2 comes from a replica bias, so its cubic term cancels
+over process and temperature.
+
+The signal path runs from the 1.2 V core supply (1.1 to 1.3 V) and the tuning
+gates, replica and range switches from the 1.8 V I/O supply (1.62 to 1.98 V),
+over 0 to 70 C. Nothing is trimmed.
+
+## Block diagram
+
+```
+            +------------------- Rfb (crossed) -------------------+
+            |                                                      |
+ INP/INN -- Rin --+-- [lpf_int1: OTA, C = 5 pF] --+-- R12 -- [lpf_int2: OTA, 2C] --+-- OUTP/OUTN
+                  |                               |                                 (2 pF ADC load)
+                  +------------- Rq --------------+
+
+ Rin, Rq, R12, Rfb: lpf_rmos (100 kHz and 400 kHz networks, SEL_LO / SEL_HI)
+ lpf_vc2: replica bias, VC2 to every M2 gate       lpf_bias: IBIAS (10 uA) to both OTAs and the replica
+ RANGE -> kit inverters on VDDIO -> SEL_LO, SEL_HI
+```
+
+| Cell | View | Contents |
+|---|---|---|
+| lpf_rmos | xschem leaf, hand-written | One differential composite with both range networks and their switches |
+| lpf_vc2 | xschem leaf, hand-written | Replica bias for VC2 |
+| lpf_ota | xschem leaf, typed out by `cells/gen/lpf_ota.tcl` | Two-stage Miller OTA with resistive CMFB on the output stage |
+| lpf_bias | xschem leaf, typed out by `cells/gen/lpf_bias.tcl` | Mirrors from IBIAS to both OTAs and the replica |
+| lpf_integrator | SPICE | `lpf_int1` and `lpf_int2`: OTA, MIM capacitors, phase-lead resistors, wire loads |
+| lpf_core | SPICE | Two integrators, four composites, replica and bias |
+| lpf | SPICE top | lpf_core and the RANGE decode in sky130_fd_sc_hd cells |
+
+## Pins
+
+| Pin | Domain | Function |
+|---|---|---|
+| VDD, VSS | 1.1 to 1.3 V | Core supply and ground |
+| VDDIO | 1.62 to 1.98 V | Tuning gates, replica, range switches, decode |
+| INP, INN | analog | Input, common mode 0.45 V, up to 0.8 Vpp differential |
+| OUTP, OUTN | analog | Output, common mode 0.45 V, drives 2 pF per side |
+| VCM | analog | 0.45 V common-mode reference, sinks the replica current (25 nA) |
+| VC1 | 0.9 to 1.7 V | Corner tuning, gates only |
+| IBIAS | analog | 10 uA reference current, sunk by the bias block |
+| RANGE | VDDIO logic | 0 selects 100 kHz, 1 selects 400 kHz |
+
+The testbenches drive INP and INN through 200 Ohm, VC1 through 10 kOhm and VCM
+through 500 Ohm, so the gain includes an error of Rs / Rin (0.09 % in the
+100 kHz range, 0.36 % in the 400 kHz range).
+
+## Results
+
+RESULTS_TABLE
+
+## Tools and commands
+
+The project needs the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Tcl 8.6 with
+tcllib, and `signoff`, the sign-off command installed on the design machines.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failure is listed in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | Netlists the xschem leaves into `build/xschem` |
+| `make sim` | The main job: the `func` testbench at tt, printing the gain at f0/10, f0 and 4 f0 in both ranges |
+| `make test` | The tcltest suite, then `signoff run` on each configuration in `signoff/` |
+| `make fit` | The composite's unit-pair fit at tt, ss_cold and ff_hot |
+| `make op` | The replica's operating point at three corners and the OTA's at ss_cold |
+
+`.ci/run` installs the Debian packages it uses, builds everything and runs
+`make test`, then prints `signoff/pending`.
+
+## Documents
+
+- `doc/composite.rst`: the composite resistor, its fit and the replica
+- `doc/design_review.rst`: faults found in the plan and the runs that cover them
+- `doc/design_notes.rst`: design failures met on the way, with cause and fix
