@@ -29,6 +29,35 @@ OTA
 - The tail mirror at W/L = 2 needed 0.25 V of vds. Fix: W/L = 4, which leaves
   0.21 V of tail vds at ss_cold.
 
+Composite resistor
+------------------
+
+- A fit of the unit pair over +-0.4 V is set by orders that the pair never
+  reaches in the composite, where it sees about +-0.13 V at 0.8 Vpp. It even
+  gave a negative c1 below 0.9 V. Fix: the design figures use a +-0.15 V fit,
+  and the +-0.4 V table is still printed.
+- Equation (8) alone, solved for n1 = n2 = 4 (R2 = 116 kOhm, R1 = 493 kOhm),
+  gave a THD of -34 dB, and -37 dB with M2 off. Cause: M1's fifth and higher
+  orders, and the middle nodes' common-mode swing feeding back into the
+  differential current, which equation (2) leaves out. Fix: the sizes were
+  chosen by transistor-level THD from DC transfer curves. Good points have M2
+  carrying most of the R2 branch (n2 of 16 to 24, VC2 near threshold). The
+  search script that chose them is not part of the project.
+- Designs that were linear at tt could not reach the ss_cold or ff_hot
+  resistance inside VC1 = 0.9 to 1.7 V. Fix: every candidate was screened for
+  its tuning span at all three corners before its THD was judged.
+- With the M2 switch at the VCM end, the idle network's M2 channels followed
+  the drive through the idle R2. Their gate charge pumped VC2 by 15 mV at twice
+  the tone, and the THD was -28 dB at tt (-41.7 dB with a 50 pF bypass). Fix:
+  the switch sits between the middle node and M2 (-63.9 dB).
+- The active 400 kHz network's 80 M2 units still pump VC2 at twice the tone
+  (-44.9 dB at ff_hot against -65.9 dB with an ideal VC2). A 100 pF bypass is
+  beyond the MIM budget, and 16 replica units at 16 times the current gained
+  only 4 dB.
+- vc2_op first printed the replica current with the wrong sign, and ngspice's
+  echo could not build figure names from a variable. Fix: the current's
+  direction was corrected and each range has its own name.
+
 Stability bench
 ---------------
 
