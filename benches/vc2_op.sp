@@ -19,10 +19,10 @@ xload3 vcm vcm vcm vcm vcm vcm vc2_load 0 vddio 0 lpf_rmos
 xload4 vcm vcm vcm vcm vcm vcm vc2_load 0 vddio 0 lpf_rmos
 
 * THRESHOLD PROBES
-* Copies of an M2 unit and of the mirror output at the same bias, for vth and vdsat.
+* Copies of an M2 unit and of the replica mirror output at the same bias, for vth and vdsat.
 ethreshold probe_drain 0 vcm 0 1
 xm2probe probe_drain vc2 vcm 0 sky130_fd_pr__nfet_01v8_lvt l=10 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-emirror mirror_drain 0 vc2 0 1
+emirror mirror_drain 0 xdut.replica 0 1
 xmirrorprobe mirror_drain irep vddio vddio sky130_fd_pr__pfet_01v8 l=4 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
 .control
@@ -31,9 +31,15 @@ op
 let vc2_v = v(vc2)
 let irep_na = i(vcm) * 1e9
 let m2_vov_mv = (v(vc2) - v(vcm) - @m.xm2probe.msky130_fd_pr__nfet_01v8_lvt[vth]) * 1000
-let mirror_vsd_v = v(vddio) - v(vc2)
+let mirror_vsd_v = v(vddio) - v(xdut.replica)
 let mirror_margin_v = mirror_vsd_v - abs(@m.xmirrorprobe.msky130_fd_pr__pfet_01v8[vdsat])
 let leak_pct = abs(i(vload)) / i(vcm) * 100
-print vc2_v irep_na m2_vov_mv mirror_vsd_v mirror_margin_v leak_pct
+
+* BUFFER
+* Its current is what VDDIO gives beyond IREP and the replica branch.
+let buffer_offset_mv = (v(vc2) - v(xdut.replica)) * 1000
+let buffer_ua = (-i(vddio) - 50e-9 - i(vcm)) * 1e6
+let pair_vds_v = v(xdut.mirror) - v(xdut.tail)
+print vc2_v irep_na m2_vov_mv mirror_vsd_v mirror_margin_v leak_pct buffer_offset_mv buffer_ua pair_vds_v
 .endc
 .end

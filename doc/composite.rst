@@ -81,7 +81,19 @@ architecture change.
 
 lpf_vc2 mirrors the 50 nA that lpf_bias sinks from IREP at 2:1 (pfet_01v8
 2 x 4 um units) into one diode-connected M2 unit. The diode sits on VCM above
-a res_high_po 0.35 x 50 um (about 50 kOhm, so I R is near 1 mV).
+a res_high_po 0.35 x 50 um (about 50 kOhm, so I R is near 1 mV). This replica
+node is a 25 nA node, so it does not drive the M2 gates itself. A unity-gain
+buffer copies it onto VC2.
+
+The buffer is a single-stage OTA from VDDIO: an nfet_01v8 pair (8 x 4 um) with
+a pfet_01v8_lvt mirror load (4 x 8 um). Its 4 uA tail comes from IREP through
+eight more units of the replica mirror (200 nA) into an nfet_01v8 1 x 2 um
+diode and 20 units of the same size. The M2 gates set the dominant pole at
+VC2, so the loop needs no compensation. In a scratch step test with only
+2 pF on VC2 it overshoots by less than 2 % at ss_cold and ff_hot. The pfet_01v8 load was dropped because its diode puts the mirror
+node at 0.40 V at ss_cold and leaves the pair in triode (8.8 mV offset). The
+long pair and load hold the systematic offset within 2 mV, which shifts M2's
+overdrive one for one.
 
 .. list-table:: lpf_vc2 ports
    :header-rows: 1
@@ -271,7 +283,9 @@ Replica
 -------
 
 Figures from ``signoff sim signoff/lpf.toml vc2_op --corner C``, schematic,
-with the four composites of lpf_core loading VC2.
+with the four composites of lpf_core loading VC2. The buffer offset is VC2
+minus the replica node, and the buffer current is what VDDIO supplies beyond
+IREP and the replica branch (bias branch and tail).
 
 .. list-table::
    :header-rows: 1
@@ -280,36 +294,74 @@ with the four composites of lpf_core loading VC2.
      - VC2 (V)
      - Replica current (nA)
      - M2 vgs - vth (mV)
-     - Mirror VSD (V)
-     - VSD - vdsat (V)
-     - Leakage on VC2 (%)
+     - Buffer offset (mV)
+     - Buffer current (uA)
+     - Mirror VSD - vdsat (V)
+     - Pair VDS (V)
    * - tt
      - 0.978
      - 23.9
-     - +2.0
-     - 0.82
+     - +1.8
+     - -0.2
+     - 4.07
      - 0.76
-     - 0
+     - 0.63
    * - ss_cold
-     - 1.018
+     - 1.017
      - 23.7
-     - -0.1
-     - 0.60
+     - -1.8
+     - -1.7
+     - 4.03
      - 0.55
-     - 0
+     - 0.35
    * - ff_hot
-     - 0.929
+     - 0.930
      - 23.6
-     - +7.7
-     - 1.05
+     - +8.8
+     - +1.1
+     - 4.12
      - 0.99
-     - 0
+     - 0.93
 
 vth is the model's own threshold of a probe unit biased like M2 (source on VCM,
-drain at VCM, body at 0). M2 sits at threshold, between -0.1 and +7.7 mV, and
+drain at VCM, body at 0). M2 sits at threshold, between -1.8 and +8.8 mV, and
 not 0 to 50 mV below it as the architecture aims. The lower currents that put
-it below threshold cost linearity at ff_hot (15 nA gave -49 dB there). The
-models carry no gate leakage, so the leakage figure only covers junctions.
+it below threshold cost linearity at ff_hot (15 nA gave -49 dB there with the
+unbuffered replica). The pair VDS is that of the input device on the mirror
+side, the smallest in the buffer. The models carry no gate leakage, and the
+junction leakage on VC2 is below 1e-7 % of the replica current.
+
+We checked start-up with a scratch testbench (not kept in the project): lpf_vc2
+with 32 cap_mim_m3_1 31.47 um squares (about 64 pF) on VC2 in place of the
+800 M2 gates, VCM held at 0.45 V, and IREP ramped with the core supply. The
+table gives the time from the later supply at 90% to VC2 within 5 mV of its
+final value. VC2 does not overshoot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ramp
+     - VDDIO last (us)
+     - VDDIO first (us)
+   * - ss_cold
+     - 10 us
+     - 20.5
+     - 26.6
+   * - ss_cold
+     - 1 ms
+     - 0
+     - 0
+   * - ff_hot
+     - 10 us
+     - 12.7
+     - 19.5
+   * - ff_hot
+     - 1 ms
+     - 0
+     - 4.3
+
+Before the buffer, 25 nA charged the gates at about 2.6 ms per volt.
 
 Measured composite
 ------------------
@@ -319,7 +371,7 @@ lpf_rmos with lpf_vc2, 200 Ohm per side from the drive, summing nodes held at
 0.45 V. The testbench searches VC1 for the corner's target R_eff (AC, 1 kHz),
 then takes THD of the summing-node current over two periods at 0.8 Vpp
 differential, tone at one tenth of the corner. R_eff at the .param VC1 of
-1.10 V is 233.5 kOhm (100 kHz) and 58.37 kOhm (400 kHz) at tt, a ratio of 4.00.
+1.10 V is 233.2 kOhm (100 kHz) and 58.31 kOhm (400 kHz) at tt, a ratio of 4.00.
 
 .. list-table::
    :header-rows: 1
@@ -330,64 +382,78 @@ differential, tone at one tenth of the corner. R_eff at the .param VC1 of
      - Tuned VC1 (V)
      - R_eff at 0.8 Vpp (kOhm)
      - THD (dB)
+     - THD, unbuffered VC2 (dB)
    * - tt
      - 100 kHz
      - 225.0
      - 1.112
-     - 224.7
+     - 224.4
+     - -58.0
      - -63.9
    * - ss_cold
      - 100 kHz
      - 200.6
-     - 1.245
-     - 200.7
+     - 1.241
+     - 200.6
+     - -67.0
      - -72.6
    * - ff_hot
      - 100 kHz
      - 254.4
-     - 1.005
-     - 254.3
+     - 1.007
+     - 253.8
+     - -64.6
      - -56.8
    * - tt
      - 400 kHz
      - 56.3
      - 1.112
-     - 56.4
+     - 56.1
+     - -55.1
      - -53.1
    * - ss_cold
      - 400 kHz
      - 50.2
-     - 1.245
-     - 50.3
+     - 1.241
+     - 50.1
+     - -63.6
      - -60.6
    * - ff_hot
      - 400 kHz
      - 63.6
-     - 1.005
-     - 64.0
+     - 1.007
+     - 63.3
+     - -55.4
      - -44.9
 
-The tuned VC1 is 1.11 V at tt, slightly above the aim of 1.0 to 1.1 V, 1.25 V
-at ss_cold (0.11 V below the c3 sign change) and 1.00 V at ff_hot (0.1 V above
+The tuned VC1 is 1.11 V at tt, slightly above the aim of 1.0 to 1.1 V, 1.24 V
+at ss_cold (0.12 V below the c3 sign change) and 1.01 V at ff_hot (0.1 V above
 the bottom of the range). The tuned VC1 from the fit testbench is 1.111, 1.245
 and 1.004 V.
+
+The buffer gains 10 dB in both ranges at ff_hot. At tt and ss_cold the
+100 kHz range lost 5 to 6 dB, and the buffer is not the cause. With VC2 from
+an ideal source at the buffer's level (0.978 V at tt) the same testbench gives
+-59.1 dB (100 kHz) and -59.3 dB (400 kHz), so the unbuffered figures at tt
+were helped by the ripple on the high-impedance node. The same ideal source
+gives -67.1 dB and -66.6 dB at 0.965 V, so THD at tt depends strongly on the
+replica level.
 
 Open items
 ----------
 
-- The 400 kHz network misses -55 dB at tt (-53.1 dB) and ff_hot (-44.9 dB).
-  With VC2 from an ideal source the same run gives -65.9 dB at ff_hot, so the
-  cause is VC2 ripple pumped by the active network's 80 M2 units at twice the
-  40 kHz tone. VC2 is a node of about 1 MOhm loaded by the M2 gates. A bypass
-  capacitor on VC2 only works when it is large (30 pF gives -56.4 dB and
-  100 pF -63.5 dB at ff_hot), which is beyond the MIM budget and slows the
-  start-up further. Running the replica as 16 units at 16 times the current
-  gained only 4 dB. A VC2 with a low output impedance needs an architecture
-  change.
-- In the filter all four composites share VC2, so the pumping adds up. The
-  100 kHz figures above are for one composite and are likely optimistic.
-- VC2 has to charge the gates of 800 M2 units in lpf_core (up to about 65 pF
-  at 84 fF per unit) from 25 nA, which can take milliseconds. The startup row
-  allows 100 us. This has not been simulated here.
+- The 400 kHz network misses -55 dB only narrowly at tt (-55.1 dB) and
+  ff_hot (-55.4 dB). With VC2 from an ideal source (0.930 V) the same testbench
+  gives -66.3 dB at ff_hot. The remaining cause is VC2 ripple pumped by the
+  active network's 80 M2 units at twice the 40 kHz tone, about 1.1 mVpp
+  through the buffer's closed-loop output impedance (1/gm of the pair).
+  Doubling the tail to 8 uA gained only 1.6 dB (-57.0 dB at ff_hot), so more
+  current is not a good trade. An output stage with a lower impedance, such
+  as a flipped voltage follower, has not been tried.
+- In the filter all four composites share VC2, so the pumping adds up, though
+  the 65 pF of gates also lowers the impedance at 80 kHz. The figures above
+  are for one composite.
+- The whole-filter start-up row (``start``) has not been run with the buffer.
 - Mismatch (offset and HD2 rows) and the passives-against-transistors
-  crossings have not been run on this block.
+  crossings have not been run on this block. The buffer's random offset adds
+  to M2's overdrive like the systematic one.
