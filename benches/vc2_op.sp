@@ -21,7 +21,7 @@ xload4 vcm vcm vcm vcm vcm vcm vc2_load 0 vddio 0 lpf_rmos
 * THRESHOLD PROBES
 * Copies of an M2 unit and of the replica mirror output at the same bias, for vth and vdsat.
 ethreshold probe_drain 0 vcm 0 1
-xm2probe probe_drain vc2 vcm 0 sky130_fd_pr__nfet_01v8_lvt l=10 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xm2probe probe_drain vc2 vcm 0 sky130_fd_pr__nfet_01v8_lvt l=5 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0
 emirror mirror_drain 0 xdut.replica 0 1
 xmirrorprobe mirror_drain irep vddio vddio sky130_fd_pr__pfet_01v8 l=4 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 

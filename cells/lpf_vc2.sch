@@ -20,7 +20,7 @@ C {lab_pin.sym} 520 -30 0 0 {name=l5 lab=VDDIO}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=IREP}
 C {lab_pin.sym} 520 30 0 0 {name=l7 lab=replica}
 C {lab_pin.sym} 520 0 0 0 {name=l8 lab=VDDIO}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=MN_REP L=10 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=MN_REP L=5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 170 0 0 {name=l9 lab=replica}
 C {lab_pin.sym} 480 200 0 0 {name=l10 lab=replica}
 C {lab_pin.sym} 520 230 0 0 {name=l11 lab=rep_source}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 700 230 0 0 {name=l14 lab=VCM}
 C {lab_pin.sym} 680 200 0 0 {name=l15 lab=VSS}
 T {2:1 mirror: the 50 nA that lpf_bias sinks from IREP gives 25 nA in the replica.
 pfet_01v8 2 x 4 um units run in weak inversion.} 250 -120 0 0 0.25 0.25 {}
-T {Same unit as M2 (nfet_01v8_lvt 1 x 10 um). At 25 nA it sits just below threshold,
+T {Same unit as M2 (nfet_01v8_lvt 0.5 x 5 um). At 25 nA it sits just below threshold,
 and the replica node = VCM + I R + VGS(I) follows threshold over process and temperature.} 400 270 0 0 0.25 0.25 {}
 T {About 50 kOhm, so I R is near 1 mV: a small positive offset only.} 640 120 0 0 0.25 0.25 {}
 T {BUFFER BIAS} 1050 -260 0 0 0.3 0.3 {}

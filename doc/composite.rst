@@ -32,7 +32,7 @@ switch to VCM. The 400 kHz network follows k = 1/4.
      - 64 in series
      - 16 in series
    * - M1 (n1)
-     - nfet_01v8_lvt 1 x 10 um
+     - nfet_01v8_lvt 0.5 x 5 um
      - 6 in parallel
      - 24 in parallel
    * - M2 (n2)
@@ -110,6 +110,60 @@ overdrive one for one.
      - I/O supply
    * - VSS
      - Ground
+
+Unit transistor
+---------------
+
+The unit transistor is nfet_01v8_lvt 0.5 x 5 um. The counts below were chosen
+with a 1 x 10 um unit of the same W/L, and the fit table, the search for sizes
+and the replica and composite tables further down come from that earlier unit.
+With it, the 80 M2 units of the 400 kHz network put about 1 pF on each middle
+node, so every composite lagged by about 5.5 degrees at 4 f0 (1.6 MHz). In the
+filter at tt this left the gain at 4 f0 0.69 dB below the ideal Butterworth
+(AC, schematic), and the three-tone response error was 0.80 dB against the
+0.5 dB of the function rows. The smaller unit has a quarter of the gate area.
+With it the AC error at 4 f0 is 0.09 dB and the three-tone error 0.36 dB at tt
+(``signoff sim signoff/lpf.toml func --corner tt``, schematic).
+
+Figures with the 0.5 x 5 um unit, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Run
+   * - c3 sign change, +-0.4 V fit (V)
+     - 1.387
+     - 1.385
+     - 1.404
+     - ``fit``
+   * - c3 sign change, +-0.15 V fit (V)
+     - 1.445
+     - 1.436
+     - 1.469
+     - ``fit``
+   * - VC2 (V)
+     - 0.987
+     - 1.031
+     - 0.934
+     - ``vc2_op``
+   * - M2 vgs - vth (mV)
+     - +3.2
+     - +1.4
+     - +8.7
+     - ``vc2_op``
+   * - Buffer offset (mV)
+     - -0.3
+     - -1.8
+     - +1.1
+     - ``vc2_op``
+
+The fit's width and the unit's narrow channel move the pair's threshold, so the
+c3 sign change sits within 20 mV of the earlier unit's. The filter's own tuned
+VC1 and THD at each corner are in the results table of the README.
 
 Unit pair fit
 -------------

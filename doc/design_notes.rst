@@ -80,3 +80,42 @@ Benches
   sample at or before the window's start.
 - The VC1 search compared against 3.01 dB while the -3 dB measurement uses
   3.00 dB, a bias of 0.12 % in the tuning figure. Fix: both use 3.00 dB.
+
+VC2 buffer
+----------
+
+- VC2 was a 25 nA node loaded by about 65 pF of M2 gates, so it needed
+  milliseconds to start, and the 400 kHz network pumped it at twice the tone
+  (-44.9 dB at ff_hot). Fix: a unity-gain buffer (NMOS pair, 4 uA from VDDIO)
+  drives VC2 from the replica node. VC2 now settles within 27 us of a 10 us
+  ramp, and the 400 kHz composite reaches -55.4 dB at ff_hot.
+- A pfet_01v8 mirror load left the buffer's pair in triode at ss_cold (8.8 mV
+  offset). Fix: pfet_01v8_lvt load.
+- A short pair and load gave a systematic offset of +4.7 mV at ff_hot from the
+  unequal drain voltages. Fix: pair 8 x 4 um and load 4 x 8 um (within 1.7 mV).
+- Twice the tail current bought only 1.6 dB of 400 kHz THD, because the
+  buffer's output impedance at 80 kHz is set by the pair's gm. The current was
+  left at 4 uA.
+- With an ideal VC2, the 100 kHz composite at tt swings by about 8 dB of THD
+  between VC2 = 0.965 V and 0.978 V, so the replica level matters more than its
+  impedance there.
+
+Filter response
+---------------
+
+- The 400 kHz range missed the function rows at tt (0.80 dB, three tones). With
+  ideal amplifiers in place of the OTAs the error at 4 f0 was still 0.31 dB.
+  Cause: the composite's middle node carried the gates of 104 transistor units
+  of 1 x 10 um (about 1 pF), so each composite lagged by about 5.5 degrees at
+  4 f0. Fix: a 0.5 x 5 um unit of the same W/L (0.36 dB at tt).
+- The 400 kHz range's gain at f0/10 was 0.33 dB low. Cause: the finite DC gain
+  of OTA2 under its 56 kOhm load, not the 7 mV common-mode error at the OTA
+  outputs (ideal amplifiers with that error gave 0.07 dB).
+- A variant of the OTA with four times the first-stage load area met the
+  offset rows (3.9 mV sigma with ideal composites) but needed 1.46 pF of Miller
+  capacitance for OTA2's margin. Its lower GBW left the 400 kHz gain at 4 f0
+  0.94 dB low, and phase-lead resistors of up to 8 kOhm recovered only 0.5 dB.
+  Fix: the first-cut OTA was kept. Its offset stays on the pending list.
+- A larger lead resistor costs OTA2's DM margin (49.7 to 45 degrees) while
+  the gain at 4 f0 moves little, so both lead resistors stay near
+  1 / (2 pi GBW C).

@@ -20,8 +20,8 @@ namespace eval ::lpf::composite {
         switchUnits 2
         resW 1
         resL 10
-        fetW 1
-        fetL 10
+        fetW 0.5
+        fetL 5
         switchW 3
         switchL 0.5
         replicaCurrent 25e-9
