@@ -119,3 +119,23 @@ Filter response
 - A larger lead resistor costs OTA2's DM margin (49.7 to 45 degrees) while
   the gain at 4 f0 moves little, so both lead resistors stay near
   1 / (2 pi GBW C).
+- The offset rows miss by a factor of 3.5 (21.1 mV sigma at tt). Cause: each
+  composite's M2 branch returns current to VCM, so the composite is a T
+  network rather than a two-terminal resistor. At DC a differential voltage on
+  integrator 2's summing node drives current through R12's M2 branches, and
+  one sample showed 2.8 mV across R12. The OTA offsets then reach the output
+  with a gain near ten, not the 3.2 of the offset budget. Not fixed yet.
+- At ff_hot OTA1's outputs settle 21 mV above VCM, because the CMFB loop gain
+  is only about 23 dB. The start testbench treats an output more than 20 mV
+  from VCM as a failed start, so the startup row is unmet there.
+
+Run time
+--------
+
+The whole ``signoff run signoff/lpf.toml`` took 34 min 54 s of wall time and
+237 CPU minutes on 8 cores. Single testbenches at tt, each from one
+``signoff sim signoff/lpf.toml BENCH --corner tt`` with the 1 x 10 um composite
+unit: tune 48 s, func 3 min 9 s, thd 5 min 33 s, stab 1 min 26 s, start about
+5 min, supply 30 s. The composites hold 300 transistor units each, which sets
+most of this time. thd, func and start exceed the 2 minutes a testbench should
+take at one corner, and the whole run exceeds the 30-minute aim.

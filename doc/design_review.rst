@@ -154,3 +154,11 @@ listed in ``signoff/pending`` until they have.
      - Blocks startup and thd_400k_stretch
      - A buffer in lpf_vc2 drives VC2 from the replica node.
      - ``start`` watches VC2 as well as the outputs; ``rmos`` and ``thd``
+   * - C3
+     - Offset budget for a T-network composite. The budget takes the output
+       offset as 3.2 times one OTA's, as for two-terminal resistors. The M2
+       branches to VCM give the composite a DC path from its middle node, so
+       the OTA offsets reach the output with a gain near ten (21.1 mV sigma).
+     - Blocks offset_100k and offset_400k
+     - None yet. The figure is listed as unmet.
+     - ``offset`` at tt, 30 samples

@@ -56,7 +56,35 @@ through 500 Ohm, so the gain includes an error of Rs / Rin (0.09 % in the
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one `signoff run signoff/lpf.toml` on the schematic
+(xschem leaves netlisted, SPICE above them, kit models), with the corners tt,
+ss_cold (ss, 1.1 V, 0 C, res and cap high, VDDIO 1.62 V) and ff_hot (ff, 1.3 V,
+70 C, res and cap low, VDDIO 1.98 V). Mismatch rows use 30 fixed-seed samples at
+tt. The verdict of that run was SIGNOFF FAIL before the unmet rows below were
+listed in `signoff/pending`; nothing here is signed off.
+
+| Row | Limit | tt | ss_cold | ff_hot | Testbench | Status |
+|---|---|---|---|---|---|---|
+| function_tt | 0.5 dB max | 0.36 dB | | | func | met |
+| function | 0.5 dB max | 0.36 dB | 0.52 dB | 2.01 dB | func | unmet, pending |
+| tune_100k | 2 % max | 0.001 % | 0.001 % | 0.001 % | tune | met |
+| tune_400k | 2 % max | 0.003 % | 0.002 % | 0.001 % | tune | met |
+| thd_100k | -45 dB max | -74.8 dB | -81.5 dB | -70.4 dB | thd | met |
+| thd_100k_stretch | -55 dB max | -74.8 dB | -81.5 dB | -70.4 dB | thd | met (stretch) |
+| thd_400k_stretch | -55 dB max | -70.6 dB | -71.6 dB | -65.1 dB | thd | met (stretch) |
+| hd2_mismatch | -50 dBc max, every sample | -65.6 dBc worst | | | hd2 | met |
+| offset_100k | 6 mV sigma max | 21.1 mV | | | offset | unmet, pending |
+| offset_400k | 6 mV sigma max | 20.9 mV | | | offset | unmet, pending |
+| pm_ota | 55 deg min | worst of all corners 60.7 deg | | | stab | met |
+| pm_cmfb | 55 deg min | worst of all corners 67.1 deg | | | stab | met |
+| startup | 100 us max | 10.7 us | 10.6 us | outputs end 21 mV above VCM | start | unmet at ff_hot, pending |
+| supply_current | 300 uA max | 197.8 uA | | | supply | met |
+| model_f3db | 3 % max | | | | model | not built, pending |
+| logic and flow rows | | | | | logic, flow | not built, pending |
+
+The tuned VC1 from the same run is 1.217 V and 1.299 V (100 kHz and 400 kHz
+ranges) at tt, 1.316 V and 1.418 V at ss_cold, and 1.156 V and 1.375 V at
+ff_hot. The pm rows hold over both ranges and VC1 = 0.9, 1.3 and 1.7 V.
 
 ## Tools and commands
 
