@@ -27,7 +27,8 @@ unit:
 	tclsh tests/all.tcl
 
 signoff: netlists
-	signoff run $(CONFIG)
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: unit signoff
 

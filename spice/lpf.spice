@@ -1,4 +1,3 @@
-* lpf: filter core with the RANGE decode on the I/O supply
 .include lpf_core.spice
 
 .subckt lpf INP INN OUTP OUTN VCM VC1 IBIAS RANGE VDD VDDIO VSS

@@ -1,5 +1,4 @@
-* lpf_core: Tow-Thomas loop of two integrators with four composite resistors
-* Integrator side A is inverting from SA to OA; the feedback from the output is crossed.
+* Each integrator inverts from SA to OA, so the feedback from the output is crossed.
 .include lpf_integrator.spice
 
 .subckt lpf_core INP INN OUTP OUTN VCM VC1 IBIAS SEL_LO SEL_HI VDD VDDIO VSS
