@@ -112,6 +112,10 @@ foreach range 100k 400k
       meas ac crossing when loop_db = 0 fall = last
       if crossing > 0
         meas ac phase_at find loop_deg at = crossing
+        * cph unwraps from the first point, which can leave the crossing a turn high
+        if phase_at > 0
+          let phase_at = phase_at - 360
+        end
         let pm_dm_deg = 180 + phase_at
         let gbw{$ota}_mhz = crossing / 1e6
       else
@@ -139,6 +143,10 @@ foreach range 100k 400k
       meas ac crossing when loop_db = 0 fall = last
       if crossing > 0
         meas ac phase_at find loop_deg at = crossing
+        * cph unwraps from the first point, which can leave the crossing a turn high
+        if phase_at > 0
+          let phase_at = phase_at - 360
+        end
         let pm_cm_deg = 180 + phase_at
       else
         echo "CM loop gain never falls through unity"

@@ -68,6 +68,11 @@ Stability bench
   -40 dB), because the CMFB loop closes inside lpf_ota. Fix: the CM loop gain is
   taken from the response of the CMFB sense node to VCM, T / (1 + T). In a
   scratch copy with a Tian break inside the OTA it agreed within 1.5 degrees.
+- With a variant OTA at ss_cold, stab printed a CM margin of 443.2 degrees for
+  a true 83.2, because cph unwraps from the first frequency point and can leave
+  the crossing a whole turn high. Fix: a phase above 0 at the crossing is
+  taken one turn down. The fixed testbench was run at tt with the current OTA
+  (same figures as before); the variant that showed the fault was not rerun.
 - ngspice keeps the first definition of a repeated subcircuit and ignores the
   later ones with a warning. The stability bench relies on this to place its
   probed integrators ahead of the product's definitions.
