@@ -126,9 +126,10 @@ Second review
 Changes to the plan
 -------------------
 
-Two changes to the architecture were made while the composite was designed.
-Neither has yet had a review by reviewers who had no part in it, and both are
-listed in ``signoff/pending`` until they have.
+Two changes to the architecture were made while the composite was designed
+(C1 and C2), and the first whole run showed a fault of the plan itself (C3).
+None of them has yet had a review by reviewers who had no part in it, and all
+three are listed in ``signoff/pending`` until they have.
 
 .. list-table::
    :header-rows: 1
