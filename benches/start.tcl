@@ -79,13 +79,15 @@ wrdata @RECORD@ @NODES@
     ::lpf::spice::run $dir start_$name $deck
 
     # wrdata repeats the time column before every vector
-    set time {}
+    set names [list {*}$nodes vcm]
+    set indexes 0
+    foreach node $names {
+        lappend indexes [expr {2 * [llength $indexes] - 1}]
+    }
+    set vectors [lassign [::lpf::bench::columns $record 0 $indexes] time]
     set columns [dict create]
-    foreach row [::lpf::spice::table $record] {
-        lappend time [lindex $row 0]
-        foreach node [list {*}$nodes vcm] index {1 3 5 7 9 11} {
-            dict lappend columns $node [lindex $row $index]
-        }
+    foreach node $names values $vectors {
+        dict set columns $node $values
     }
 
     set finalVcm [lindex [dict get $columns vcm] end]
