@@ -2,8 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while the first cut was built, with its cause and
-the fix now in the design. Figures come from the schematic unless an entry says
-otherwise.
+the fix now in the design. Every figure comes from the schematic, from
+``signoff sim signoff/lpf.toml BENCH --corner C`` of the project's testbenches
+(func, thd, stab, offset, start, rmos, vc2_op, ota_op) at tt unless a corner is
+named, or from scratch decks outside the project where an entry says so.
 
 OTA
 ---
