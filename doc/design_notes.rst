@@ -10,6 +10,10 @@ named, or from scratch decks outside the project where an entry says so.
 OTA
 ---
 
+The figures in this section come from scratch decks outside the project, in
+which res_high_po resistors stood in for the composites, before lpf_rmos
+existed.
+
 - The IB diode's source-gate voltage exceeded VDD. Cause: pfet_01v8 has a
   threshold near 1.0 V at these lengths. Fix: every PMOS is pfet_01v8_lvt.
 - The input pair was left with about 80 mV of vds. Cause: nfet_01v8 first-stage
