@@ -1,5 +1,5 @@
 XSCHEM = xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS = lpf_rmos lpf_ota lpf_vc2 lpf_bias
+CELLS = lpf_rmos lpf_ota1 lpf_ota2 lpf_vc2 lpf_bias
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CORNERS = tt ss_cold ff_hot
 CONFIG = signoff/lpf.toml
@@ -11,7 +11,10 @@ all: netlists
 netlists: $(NETLISTS)
 
 # Typed out by their scripts
-cells/lpf_ota.sch cells/lpf_bias.sch: cells/%.sch: cells/gen/%.tcl cells/gen/sch.tcl
+cells/lpf_ota1.sch cells/lpf_ota2.sch: cells/gen/lpf_ota.tcl cells/gen/sch.tcl
+	tclsh $< $@
+
+cells/lpf_bias.sch: cells/gen/lpf_bias.tcl cells/gen/sch.tcl
 	tclsh $< $@
 
 # Runs started in the same second share xschem's undo files, so each keeps its undo in memory.

@@ -5,7 +5,7 @@
 * product definitions of the same names with a warning. Each one breaks the loop
 * between its OTA and the feedback network that lpf_integrator.spice defines.
 .subckt lpf_int1 SA SB OA OB VCM IB VDD VSS
-xota SB SA ta tb VCM IB VDD VSS lpf_ota
+xota SB SA ta tb VCM IB VDD VSS lpf_ota1
 vpa ta OA dc 0 ac 0
 vpb tb OB dc 0 ac 0
 ipa 0 OA dc 0 ac 0
@@ -14,7 +14,7 @@ xnet SA SB OA OB VSS lpf_int1_net
 .ends lpf_int1
 
 .subckt lpf_int2 SA SB OA OB VCM IB VDD VSS
-xota SB SA ta tb VCM IB VDD VSS lpf_ota
+xota SB SA ta tb VCM IB VDD VSS lpf_ota2
 vpa ta OA dc 0 ac 0
 vpb tb OB dc 0 ac 0
 ipa 0 OA dc 0 ac 0

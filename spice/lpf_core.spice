@@ -7,14 +7,16 @@
 xbias IBIAS ib1 ib2 irep VDD VSS lpf_bias
 xvc2 irep vc2 VCM VDDIO VSS lpf_vc2
 
-* INTEGRATOR 1, LOSSY
+* INTEGRATOR 1, LOSSLESS
+* Integrator 1 holds the DC balance of Rin against Rfb, so only OTA1's offset
+* and gain reach the output at DC.
 xrin INP INN s1a s1b VCM VC1 vc2 SEL_LO SEL_HI VSS lpf_rmos
-xrq o1a o1b s1a s1b VCM VC1 vc2 SEL_LO SEL_HI VSS lpf_rmos
 xrfb OUTN OUTP s1a s1b VCM VC1 vc2 SEL_LO SEL_HI VSS lpf_rmos
 xint1 s1a s1b o1a o1b VCM ib1 VDD VSS lpf_int1
 
-* INTEGRATOR 2
+* INTEGRATOR 2, LOSSY
 xr12 o1a o1b s2a s2b VCM VC1 vc2 SEL_LO SEL_HI VSS lpf_rmos
+xrq OUTP OUTN s2a s2b VCM VC1 vc2 SEL_LO SEL_HI VSS lpf_rmos
 xint2 s2a s2b OUTP OUTN VCM ib2 VDD VSS lpf_int2
 
 * ESTIMATED WIRE LOADS
