@@ -9,6 +9,7 @@ set vc1 1.3
 set tolerance 0.005
 set commonModeLimit 0.02
 set observe 150e-6
+set points 600
 set outputs {outp outn xdut.xcore.o1a xdut.xcore.o1b}
 
 # VC2 is watched too, because with no input the outputs sit at VCM whatever VC2 is.
@@ -24,6 +25,24 @@ set cases {
     vcm_undriven        1e-6 10e-6    1e-6 10e-6     vcm_open
     outputs_at_vdd      0 0           0 0            outputs_high
     overload            0 0           0 0            overload
+}
+
+# Case names on the command line pick a subset.
+if {$argc} {
+    set picked {}
+    foreach wanted $argv {
+        set found 0
+        foreach {name coreStart coreRamp ioStart ioRamp kind} $cases {
+            if {$name eq $wanted} {
+                lappend picked $name $coreStart $coreRamp $ioStart $ioRamp $kind
+                set found 1
+            }
+        }
+        if {!$found} {
+            error "unknown start case '$wanted'"
+        }
+    }
+    set cases $picked
 }
 
 proc supplyLine {name node level start length} {
@@ -55,7 +74,7 @@ foreach {name coreStart coreRamp ioStart ioRamp kind} $cases {
         }
     }
     set stop [expr {$from + $observe}]
-    set step [expr {min(50e-9 * ($stop / $observe), 1e-6)}]
+    set step [expr {min($stop / $points, 2e-6)}]
 
     set fixture [::lpf::bench::fixture lpf 100k $vc1 $sourceP $sourceN]
     set fixture [string map [list "vdd vdd 0 {vdd}" [supplyLine vdd vdd $vdd $coreStart $coreRamp] \

@@ -8,7 +8,9 @@ namespace eval ::lpf::bench {
     variable corner {100k 100e3 400k 400e3}
     variable vc1Low 0.9
     variable vc1High 1.7
-    variable steps 14
+    variable vc1Start {1.2 1.3}
+    variable resolution 0.5e-3
+    variable steps 8
 }
 
 proc ::lpf::bench::f0 {range} {
@@ -68,43 +70,89 @@ proc ::lpf::bench::fixture {top range vc1 sourceP sourceN} {
 }
 
 # VC1 SEARCH
-# Bisection on the gain at f0 against the gain at f0/100, in one ngspice
-# session. The -3 dB frequency rises with VC1, so a gain below -3 dB at f0
-# moves the lower bound up. The final sweep is measured by lpf::measure.
-proc ::lpf::bench::tune {dir range} {
+# Secant steps on the gain at f0 against the gain at f0/100, in dB and offset
+# by 3 dB, from two fixed starting values. The search stops once a step is
+# below the resolution, or after the step count, and the final sweep is
+# measured by lpf::measure. A bench that goes on at the tuned VC1 passes its
+# own sources (each with an AC part, or fed by an AC source), its extra
+# element lines and the control lines to run next, so that the search and its
+# run share one ngspice session.
+proc ::lpf::bench::tune {dir range args} {
     variable vc1Low
     variable vc1High
+    variable vc1Start
+    variable resolution
     variable steps
+    set options [dict merge [dict create \
+        -top lpf_core -name tune_$range -title "VC1 search, $range range" \
+        -sources {"vinp inp_source 0 dc 0.45 ac 0.5" "vinn inn_source 0 dc 0.45 ac -0.5"} \
+        -extra {} -after {}] $args]
+    foreach key [dict keys $options] {
+        if {$key ni {-top -name -title -sources -extra -after}} {
+            error "unknown option '$key' of tune"
+        }
+    }
     set f0 [f0 $range]
-    set name tune_$range
-    set sweep [file join $dir $name.txt]
-    set deck "* VC1 search, $range range\n[::lpf::spice::header]"
-    append deck [fixture lpf_core $range $vc1Low "vinp inp_source 0 dc 0.45 ac 0.5" "vinn inn_source 0 dc 0.45 ac -0.5"] \n
-    set map [list @LOW@ $vc1Low @HIGH@ $vc1High @STEPS@ $steps @F0@ $f0 @START@ [expr {$f0 / 100.0}] \
-                 @STOP@ [expr {$f0 * 10.0}] @SWEEP@ $sweep]
+    set name [dict get $options -name]
+    set sweep [file join $dir ${name}_sweep.txt]
+    lassign [dict get $options -sources] sourceP sourceN
+    set deck "* [dict get $options -title]\n[::lpf::spice::header]"
+    append deck [fixture [dict get $options -top] $range [lindex $vc1Start 0] $sourceP $sourceN] \n
+    append deck [dict get $options -extra] \n
+    set map [list @LOW@ $vc1Low @HIGH@ $vc1High @FIRST@ [lindex $vc1Start 0] @SECOND@ [lindex $vc1Start 1] \
+                 @RESOLUTION@ $resolution @STEPS@ $steps @F0@ $f0 @START@ [expr {$f0 / 100.0}] \
+                 @STOP@ [expr {$f0 * 2.0}] @SWEEP@ $sweep @AFTER@ [dict get $options -after]]
     append deck [string map $map {
 .control
 set num_threads=1
-let low = @LOW@
-let high = @HIGH@
-repeat @STEPS@
-  let middle = (low + high) / 2
-  alter vvc1 dc = $&middle
+let count = 0
+let step = 1
+let ga = 0
+let gb = 0
+let va = @FIRST@
+let vb = @SECOND@
+alter vvc1 dc = $&va
+ac lin 3 @START@ @F0@
+let gain = mag(v(outp) - v(outn))
+let ga = db(gain[2] / gain[0]) + 3
+destroy
+alter vvc1 dc = $&vb
+ac lin 3 @START@ @F0@
+let gain = mag(v(outp) - v(outn))
+let gb = db(gain[2] / gain[0]) + 3
+destroy
+while count < @STEPS@
+  if abs(step) < @RESOLUTION@
+    break
+  end
+  if gb = ga
+    break
+  end
+  let step = -gb * (vb - va) / (gb - ga)
+  let va = vb
+  let ga = gb
+  let vb = vb + step
+  if vb < @LOW@
+    let vb = @LOW@
+  end
+  if vb > @HIGH@
+    let vb = @HIGH@
+  end
+  alter vvc1 dc = $&vb
   ac lin 3 @START@ @F0@
   let gain = mag(v(outp) - v(outn))
-  if gain[2] < gain[0] * 0.70794578
-    let low = middle
-  else
-    let high = middle
-  end
+  let gb = db(gain[2] / gain[0]) + 3
   destroy
+  let count = count + 1
 end
-let middle = (low + high) / 2
-alter vvc1 dc = $&middle
-ac dec 200 @START@ @STOP@
+echo "search_steps = $&count"
+alter vvc1 dc = $&vb
+ac dec 50 @START@ @STOP@
 let gain = db(mag(v(outp) - v(outn)))
 wrdata @SWEEP@ gain
-echo "vc1_tuned = $&middle"
+echo "vc1_tuned = $&vb"
+destroy
+@AFTER@
 .endc
 .end
 }]
