@@ -4,9 +4,9 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CORNERS = tt ss_cold ff_hot
 CONFIG = signoff/lpf.toml
 
-.PHONY: all netlists sim test unit signoff fit op clean
+.PHONY: all netlists layout scaling sim test unit signoff fit op crossings clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -23,17 +23,29 @@ build/xschem/%.spice: cells/%.sch
 	$(XSCHEM) --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+layout: build/layout/lpf_rmos.gds
+
+# A failed Magic run must not leave the last layout behind for LVS.
+build/layout/lpf_rmos.gds: layout/lpf_rmos.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
+	@test -s $@ || { echo "magic wrote no layout for $<"; exit 1; }
+
 sim: netlists
 	signoff sim $(CONFIG) func --corner tt
 
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-test: unit signoff
+# Stands in for the scaling row of signoff/lpf_rmos.toml, which signoff can't run (see signoff/pending).
+scaling: netlists layout
+	tclsh benches/scaling_check.tcl
+
+test: unit scaling signoff
 
 fit: netlists
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) fit --corner $$corner || exit 1; done
@@ -44,3 +56,9 @@ op: netlists
 
 clean:
 	rm -rf build
+
+# Crossings of the specification's ranges, outside CI
+CROSSINGS = ss_hot,ff_hot_low,ff_cold,ss_cold_passives_low,ff_hot_passives_high
+crossings: netlists
+	signoff sim signoff/crossings/lpf_crossings.toml tune stab start thd \
+		--corner $(CROSSINGS) --out build/signoff/crossings
