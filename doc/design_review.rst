@@ -126,10 +126,12 @@ Second review
 Changes to the plan
 -------------------
 
-Two changes to the architecture were made while the composite was designed
-(C1 and C2), and the first whole run showed a fault of the plan itself (C3).
-None of them has yet had a review by reviewers who had no part in it, and all
-three are listed in ``signoff/pending`` until they have.
+The first whole run showed a fault of the plan itself (C3), and two changes
+were made while the composite was designed (C1 and C2). The plan was changed
+and reviewed again, by reading and hand calculation against the
+specification, the plan and the first cut's netlists and notes, by a reviewer
+who had no part in it. That review judged C1 and C2 sound and found four more
+faults (D1 to D4). No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -146,20 +148,66 @@ three are listed in ``signoff/pending`` until they have.
        the tone (15 mV peak, THD of -28 dB at tt in the 100 kHz range).
      - Blocks thd_100k
      - The switch sits between the middle node and M2, and M2's source is on
-       VCM.
-     - ``rmos`` and ``thd`` at every corner
+       VCM. The idle M1 channels now pump VC1 by about 0.3 mV through its
+       10 kOhm source, and each switch adds under 1 % to its branch.
+     - ``rmos``, and ``thd`` at every corner
    * - C2
-     - VC2 as a 25 nA node loaded by about 65 pF of M2 gates. It needs
+     - VC2 as a 25 nA node loaded by the M2 gates (about 17 pF). It needs
        milliseconds to start, and the active 400 kHz network pumps it at twice
        the tone.
      - Blocks startup and thd_400k_stretch
-     - A buffer in lpf_vc2 drives VC2 from the replica node.
+     - A unity-gain buffer in lpf_vc2 drives VC2 from the replica node.
      - ``start`` watches VC2 as well as the outputs; ``rmos`` and ``thd``
    * - C3
-     - Offset budget for a T-network composite. The budget takes the output
-       offset as 3.2 times one OTA's, as for two-terminal resistors. The M2
-       branches to VCM give the composite a DC path from its middle node, so
-       the OTA offsets reach the output with a gain near ten (21.1 mV sigma).
+     - Offset with T-network composites, loop damped at integrator 1. A
+       composite takes r v / R_eff from a summing node held at v, with
+       r = 1 + R2 G_M2 (about 2.9), so both OTA offsets reach the output as
+       r sqrt(9 s1^2 + s2^2), 21.1 mV sigma against 6 mV.
      - Blocks offset_100k and offset_400k
-     - None yet. The figure is listed as unmet.
-     - ``offset`` at tt, 30 samples
+     - The loop is damped at integrator 2 (C1 = 10 pF, C2 = 5 pF per side).
+       Integrator 1 is then lossless, the output offset is 2 r s1 from OTA1
+       alone and the DC gain is 1 / (1 + 2 r / A1). lpf_ota1 is sized for
+       offset and gain, lpf_ota2 for bandwidth.
+     - ``offset`` at tt, 30 samples; ``ota_offset`` (OTA1's input offset,
+       30 samples); ``stab`` prints A0 under load for each OTA
+   * - D1
+     - CMFB loop gain bought with current. With a diode-loaded CMFB pair
+       mirrored into the output loads, 40 dB of loop gain needs about seven
+       times the output current (over the 300 uA row), and the residual CM
+       error (22 mV at ff_hot) does not fall below the start bench's 20 mV
+       band.
+     - Blocks startup at ff_hot, or supply_current
+     - The CMFB error amplifier has voltage gain (current-source loads), so
+       the loop gain comes from gain and the error falls as 1 / (1 + T).
+     - ``stab`` prints the CMFB DC loop gain per OTA; ``start`` at every
+       corner
+   * - D2
+     - The 60 dB budget for A1 rested on a loss that finite gain could not
+       explain. The first cut lost 0.96 dB at f0/10 in the 400 kHz range at
+       ff_hot and 0.33 dB at tt, where 48 dB of loaded gain through the T
+       networks explains about 0.1 dB.
+     - Blocks function at ff_hot
+     - The loss is accounted for (DC transfer of the core, each OTA's gain
+       under its own load, the common mode of every node) and fixed at its
+       cause before OTA1 is sized.
+     - The account in ``doc/design_notes.rst``; ``func`` at every corner
+   * - D3
+     - Mismatch in the 50 nA replica chain. Mirror devices of 0.5 to 2 um2
+       give a sigma of ln I near 0.3, so M2's overdrive moves about 11 mV per
+       sigma. At +2 sigma the tuned VC1 of the 400 kHz range at ss_cold moves
+       from 1.418 V to about 1.63 V, and past 1.70 V at 2.5 sigma. No row
+       catches it, since tune and thd run without mismatch.
+     - About 0.6 % of parts untunable at ss_cold
+     - Every device of the chain from IBIAS to the replica is built from
+       large equal units, for a sigma of M2's overdrive of 3 mV or less,
+       buffer offset included.
+     - ``vc2_mismatch`` (30 samples at tt), recorded in
+       ``doc/composite.rst``
+   * - D4
+     - Run time of hd2. Each of 30 samples ran a VC1 bisection of about ten
+       AC runs and an 81-point DC sweep, about 255 s a sample and 128 of the
+       run's 192 CPU minutes.
+     - Costs the run-time budget
+     - A secant search from fixed starting values (three to five AC runs)
+       and an 11-point DC sweep, in one ngspice session with the search.
+     - Bench times of one whole run in ``doc/design_notes.rst``
