@@ -9,10 +9,7 @@ set record [file join $dir hd2.txt]
 
 # vdrive's AC part reaches both inputs through the behavioural sources for the VC1 search.
 set sources [list "binp inp_source 0 v = 0.45 + v(drive) / 2" "binn inn_source 0 v = 0.45 - v(drive) / 2"]
-# Each sweep point starts from the last one, and Newton needs more than the
-# default 50 iterations there. With fewer the sweep falls back to smaller steps
-# and takes three times as long.
-set extra "vdrive drive 0 dc 0 ac 1\nrdrive drive 0 1meg\n.options itl2=300"
+set extra "vdrive drive 0 dc 0 ac 1\nrdrive drive 0 1meg"
 set after [string map [list @AMPLITUDE@ $amplitude @STEP@ [expr {2.0 * $amplitude / ($points - 1)}] @RECORD@ $record] {
 dc vdrive -@AMPLITUDE@ @AMPLITUDE@ @STEP@
 let output = v(outp) - v(outn)

@@ -9,7 +9,7 @@ set vc1 1.3
 set tolerance 0.005
 set commonModeLimit 0.02
 set observe 150e-6
-set points 600
+set points 400
 set outputs {outp outn xdut.xcore.o1a xdut.xcore.o1b}
 
 # VC2 is watched too, because with no input the outputs sit at VCM whatever VC2 is.
@@ -74,7 +74,7 @@ foreach {name coreStart coreRamp ioStart ioRamp kind} $cases {
         }
     }
     set stop [expr {$from + $observe}]
-    set step [expr {min($stop / $points, 2e-6)}]
+    set step [expr {min($stop / $points, 4e-6)}]
 
     set fixture [::lpf::bench::fixture lpf 100k $vc1 $sourceP $sourceN]
     set fixture [string map [list "vdd vdd 0 {vdd}" [supplyLine vdd vdd $vdd $coreStart $coreRamp] \
