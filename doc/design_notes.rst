@@ -91,6 +91,23 @@ Benches
   sample at or before the window's start.
 - The VC1 search compared against 3.01 dB while the -3 dB measurement uses
   3.00 dB, a bias of 0.12 % in the tuning figure. Fix: both use 3.00 dB.
+- With the search and the transient in one ngspice session, the search's
+  final sweep and func's record had the same file name, and the transient
+  overwrote the sweep (the -3 dB measurement then failed on a time column).
+  Fix: the sweep is written to its own file.
+- func at 32 points a period of the 4 f0 tone read the 4 f0 gain about
+  0.06 dB low, which is the trapezoidal rule's frequency warping. Fix: the
+  ideal response is taken at the warped frequency tan(pi f h) / (pi h). At tt
+  the corrected error at 4 f0 was 0.077 dB with 32 points and 0.078 dB with
+  64 points (``signoff sim signoff/lpf.toml func --corner tt``, schematic).
+- Every DC point and every operating point after an ``alter`` of the whole
+  core needs ngspice's dynamic gmin stepping, about 400 Newton iterations and
+  3 s a point. Raising itl2 to 300 made the hd2 sweep slower (64 s against
+  36 s for 11 points), so it was dropped. The cause of the slow convergence
+  was not found.
+- Decks written by signoff fail with a negative Pclm when run by hand in a
+  folder without signoff's ``.spiceinit`` (``set ngbehavior=hsa``). Scratch
+  runs copy that file first.
 
 VC2 buffer
 ----------
@@ -150,3 +167,26 @@ unit: tune 48 s, func 3 min 9 s, thd 5 min 33 s, stab 1 min 26 s, start about
 5 min, supply 30 s. The composites hold 300 transistor units each, which sets
 most of this time. thd, func and start exceed the 2 minutes a testbench should
 take at one corner, and the whole run exceeds the 30-minute aim.
+
+Layout
+------
+
+The figures in this section come from ``signoff run signoff/lpf_rmos.toml``
+and ``make scaling`` on the extracted layout.
+
+- The first DRC run gave 522 errors, all LU.2 (n diffusion more than 15 um
+  from a tap), because the guard ring was the only tap. Fix: a tap strip under
+  every row.
+- With each P riser beside its N riser, the 400 kHz middle nodes coupled by
+  24 fF and the M2 branch nodes by 50 fF, both counting twice for a
+  differential signal, and the 400 kHz network's phase at 400 kHz rose from
+  0.75 to 1.12 degrees at tt. Fix: P risers on the left and N risers on the
+  right, with the N strings drawn as the mirror image of the P strings
+  (0.53 degrees).
+- When the Magic script failed, the last GDS stayed in place, LVS passed on
+  it, and the planted layout fault was missed. Fix: the make rule deletes the
+  GDS before Magic runs.
+- signoff refuses the scaling deck because it never uses {vdd} and asks for a
+  reason in the row. lpf_rmos has no core supply and the locked row has no
+  reason, so the row is listed with a 'tool:' reason and ``make scaling``
+  runs the same deck on the extracted netlist with plain ngspice.
