@@ -16,24 +16,29 @@ over 0 to 70 C. Nothing is trimmed.
 ## Block diagram
 
 ```
-            +------------------- Rfb (crossed) -------------------+
-            |                                                      |
- INP/INN -- Rin --+-- [lpf_int1: OTA, C = 5 pF] --+-- R12 -- [lpf_int2: OTA, 2C] --+-- OUTP/OUTN
-                  |                               |                                 (2 pF ADC load)
-                  +------------- Rq --------------+
+            +------------------- Rfb (crossed) ---------------------+
+            |                                                        |
+ INP/INN -- Rin --+-- [lpf_int1: lpf_ota1, 2C] -- R12 --+-- [lpf_int2: lpf_ota2, C] --+-- OUTP/OUTN
+                                                       |                            |  (2 pF ADC load)
+                                                       +------------ Rq ------------+
 
- Rin, Rq, R12, Rfb: lpf_rmos (100 kHz and 400 kHz networks, SEL_LO / SEL_HI)
+ Rin, Rfb, R12, Rq: lpf_rmos (100 kHz and 400 kHz networks, SEL_LO / SEL_HI), C = 5 pF per side
  lpf_vc2: replica bias, VC2 to every M2 gate       lpf_bias: IBIAS (10 uA) to both OTAs and the replica
  RANGE -> kit inverters on VDDIO -> SEL_LO, SEL_HI
 ```
 
+Integrator 1 is lossless and integrator 2 is damped by Rq. Each composite is a
+T network, so integrator 1 holds the DC balance of Rin against Rfb, and the
+output offset and the DC gain error come from lpf_ota1 alone (2 r times its
+input offset, with r about 2.9).
+
 | Cell | View | Contents |
 |---|---|---|
-| lpf_rmos | xschem leaf, hand-written | One differential composite with both range networks and their switches |
-| lpf_vc2 | xschem leaf, hand-written | Replica bias for VC2 |
-| lpf_ota | xschem leaf, typed out by `cells/gen/lpf_ota.tcl` | Two-stage Miller OTA with resistive CMFB on the output stage |
+| lpf_rmos | xschem leaf, hand-written; layout drawn by `layout/lpf_rmos.tcl` | One differential composite with both range networks and their switches |
+| lpf_vc2 | xschem leaf, hand-written | Replica bias for VC2 with its buffer |
+| lpf_ota1, lpf_ota2 | xschem leaves, typed out by `cells/gen/lpf_ota.tcl` | Two-stage Miller OTAs with CMFB on the output stage, OTA1 sized for offset and gain, OTA2 for bandwidth |
 | lpf_bias | xschem leaf, typed out by `cells/gen/lpf_bias.tcl` | Mirrors from IBIAS to both OTAs and the replica |
-| lpf_integrator | SPICE | `lpf_int1` and `lpf_int2`: OTA, MIM capacitors, phase-lead resistors, wire loads |
+| lpf_integrator | SPICE | `lpf_int1` (10 pF per side) and `lpf_int2` (5 pF per side): OTA, MIM capacitors, phase-lead resistors, wire loads |
 | lpf_core | SPICE | Two integrators, four composites, replica and bias |
 | lpf | SPICE top | lpf_core and the RANGE decode in sky130_fd_sc_hd cells |
 
@@ -88,16 +93,18 @@ ff_hot. The pm rows hold over both ranges and VC1 = 0.9, 1.3 and 1.7 V.
 
 ## Tools and commands
 
-The project needs the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Tcl 8.6 with
-tcllib, and `signoff`, the sign-off command installed on the design machines.
+The project needs the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Magic, Tcl 8.6
+with tcllib, and `signoff`, the sign-off command installed on the design machines.
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the xschem leaves into `build/xschem` |
+| `make` | Netlists the xschem leaves into `build/xschem` and draws lpf_rmos into `build/layout` |
 | `make sim` | The main job: the `func` testbench at tt, printing the gain at f0/10, f0 and 4 f0 in both ranges |
-| `make test` | The tcltest suite, then `signoff run` on each configuration in `signoff/` |
+| `make test` | The tcltest suite, `make scaling`, then `signoff run` on each configuration in `signoff/` |
+| `make scaling` | The scaling row of lpf_rmos on its extracted layout at tt, ss_cold and ff_hot, with plain ngspice (signoff can't run that deck, see `signoff/pending`) |
+| `make crossings` | tune, stab, start (10 us ramps) and thd (100 kHz range) at the five crossings of `signoff/crossings/lpf_crossings.toml`, outside CI |
 | `make fit` | The composite's unit-pair fit at tt, ss_cold and ff_hot |
 | `make op` | The replica's operating point at three corners and the OTA's at ss_cold |
 
@@ -109,3 +116,5 @@ means that every failure is listed in `signoff/pending`.
 - `doc/composite.rst`: the composite resistor, its fit and the replica
 - `doc/design_review.rst`: faults found in the plan and the runs that cover them
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix
+- `doc/layout.rst`: the lpf_rmos layout, its checks and its scaling figures
+- `doc/crossings.rst`: each block's shortest testbench at the crossings of the specification's ranges
