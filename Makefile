@@ -4,9 +4,9 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CORNERS = tt ss_cold ff_hot
 CONFIG = signoff/lpf.toml
 
-.PHONY: all netlists layout scaling sim test unit signoff fit op crossings clean
+.PHONY: all netlists layout extracted scaling sim test unit signoff fit op crossings clean
 
-all: netlists layout
+all: netlists layout extracted
 
 netlists: $(NETLISTS)
 
@@ -31,13 +31,21 @@ build/layout/lpf_rmos.gds: layout/lpf_rmos.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
 	@test -s $@ || { echo "magic wrote no layout for $<"; exit 1; }
 
+# The filter's testbenches simulate this netlist of lpf_rmos, with its coupling
+# capacitors under 1 fF moved to ground.
+extracted: build/extracted/lpf_rmos_lumped.spice
+
+build/extracted/lpf_rmos_lumped.spice: build/layout/lpf_rmos.gds layout/lump.tcl $(NETLISTS)
+	signoff extract signoff/lpf_rmos.toml lpf_rmos
+	tclsh layout/lump.tcl build/extracted/lpf_rmos.spice $@ 1e-15
+
 sim: netlists
 	signoff sim $(CONFIG) func --corner tt
 
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlists layout
+signoff: netlists layout extracted
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; signoff run $$config || exit 1; done
 
