@@ -9,7 +9,7 @@ set vc1 1.3
 set tolerance 0.005
 set commonModeLimit 0.02
 set observe 150e-6
-set points 400
+set points 300
 set outputs {outp outn xdut.xcore.o1a xdut.xcore.o1b}
 
 # VC2 is watched too, because with no input the outputs sit at VCM whatever VC2 is.
