@@ -6,8 +6,8 @@
 vddio vddio 0 {vddio}
 vcm vcm_source 0 0.45
 rcm vcm_source vcm 500
-* Stands for lpf_bias, which sinks 50 nA out of IREP.
-irep irep 0 50n
+* Stands for lpf_bias, which sinks 125 nA out of IREP.
+irep irep 0 125n
 vvc1 vc1_source 0 {vc1}
 rvc1 vc1_source vc1 10k
 vsel_lo sel_lo_source 0 {(1 - range) * vddio}

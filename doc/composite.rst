@@ -79,21 +79,73 @@ series with roughly 40 kOhm of M2, so its on resistance changes by a negligible
 share of the branch. This change needs the same review as any other
 architecture change.
 
-lpf_vc2 mirrors the 50 nA that lpf_bias sinks from IREP at 2:1 (pfet_01v8
-2 x 4 um units) into one diode-connected M2 unit. The diode sits on VCM above
-a res_high_po 0.35 x 50 um (about 50 kOhm, so I R is near 1 mV). This replica
-node is a 25 nA node, so it does not drive the M2 gates itself. A unity-gain
-buffer copies it onto VC2.
+lpf_bias and lpf_vc2 make M2's gate voltage from the 10 uA IBIAS. The replica
+node is VCM + I R + VGS(I), taken from diode-connected M2 units at M2's own
+current density, so M2's overdrive is set by a current density and a resistor
+and follows threshold over process and temperature. In weak inversion a change
+of the replica current moves the overdrive by n Ut ln(I), about 36 mV per unit
+of ln I at tt. The chain from IBIAS to the replica is therefore built from
+large equal units, each an instance of its own, with every mirror out of deep
+weak inversion.
 
-The buffer is a single-stage OTA from VDDIO: an nfet_01v8 pair (8 x 4 um) with
-a pfet_01v8_lvt mirror load (4 x 8 um). Its 4 uA tail comes from IREP through
-eight more units of the replica mirror (200 nA) into an nfet_01v8 1 x 2 um
-diode and 20 units of the same size. The M2 gates set the dominant pole at
-VC2, so the loop needs no compensation. In a scratch step test with only
-2 pF on VC2 it overshoots by less than 2 % at ss_cold and ff_hot. The pfet_01v8 load was dropped because its diode puts the mirror
-node at 0.40 V at ss_cold and leaves the pair in triode (8.8 mV offset). The
-long pair and load hold the systematic offset within 2 mV, which shifts M2's
-overdrive one for one.
+.. list-table:: Bias chain and replica
+   :header-rows: 1
+
+   * - Part
+     - Device and unit
+     - Count
+     - Current
+   * - Reference diode
+     - nfet_01v8_lvt 6 x 10 um
+     - 4 in parallel
+     - 10 uA (IBIAS)
+   * - OTA1 and OTA2 mirrors
+     - same
+     - 2 and 3 in parallel
+     - 5 uA (IB1) and 7.5 uA (IB2)
+   * - IREP sink
+     - same
+     - 19 in series
+     - 125 nA
+   * - Replica mirror, diode
+     - pfet_01v8 3 x 20 um, on VDDIO
+     - 1
+     - 125 nA
+   * - Replica mirror, output
+     - same
+     - 2 in parallel
+     - 250 nA
+   * - Replica diode
+     - nfet_01v8_lvt 0.5 x 5 um (the M2 unit)
+     - 10 in parallel
+     - 25 nA each
+   * - Replica resistor
+     - res_high_po 1 x 13 um
+     - 1
+     - about 4.6 kOhm, so I R is 1.1 mV at tt
+
+The series stack acts as one device 19 units long, so it divides the unit's
+current by 19 without a narrow or short device. The first cut took its 50 nA
+from a second stage of unequal devices of 0.5 to 2.5 um2 in weak inversion.
+Their geometry-dependent thresholds made IREP 97 nA at tt, 54 nA at ss_cold and 152 nA at ff_hot,
+so in the filter M2 sat 35, 5 and 68 mV above threshold (``vc2_op`` with the
+first cut's cells), and one sigma of mismatch moved it by another 10.8 mV. With
+the ten replica units in parallel their mean VT has a sigma of about 1.1 mV
+against 3.5 mV for one unit.
+
+The replica node is a 250 nA node, so it does not drive the M2 gates itself. A
+unity-gain buffer copies it onto VC2.
+
+The buffer is a single-stage OTA from VDDIO: an nfet_01v8 pair (20 x 4 um) with
+a pfet_01v8_lvt mirror load (5 x 12 um). Its offset adds one for one to M2's
+overdrive. The pair runs in moderate inversion and the load in strong
+inversion, so the load's larger VT mismatch is divided by the ratio of their
+gm. Its 4 uA tail comes from IREP through one more unit of the replica mirror
+(125 nA) into an nfet_01v8 1 x 2 um diode and 32 units of the same size. The
+M2 gates set the dominant pole at VC2, so the loop needs no compensation. The
+pfet_01v8 load of an earlier version was dropped because its diode puts the
+mirror node at 0.40 V at ss_cold and leaves the pair in triode (8.8 mV offset).
+The long pair and load hold the systematic offset within 2 mV.
 
 .. list-table:: lpf_vc2 ports
    :header-rows: 1
@@ -101,13 +153,31 @@ overdrive one for one.
    * - Port
      - Function
    * - IREP
-     - 50 nA sunk by lpf_bias
+     - 125 nA sunk by lpf_bias
    * - VC2
      - Replica output to every M2 gate
    * - VCM
      - Common-mode reference, sinks the replica current
    * - VDDIO
      - I/O supply
+   * - VSS
+     - Ground
+
+.. list-table:: lpf_bias ports
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - IBIAS
+     - 10 uA reference, sunk
+   * - IB1
+     - 5 uA sunk from OTA1
+   * - IB2
+     - 7.5 uA sunk from OTA2
+   * - IREP
+     - 125 nA sunk from lpf_vc2
+   * - VDD
+     - Core supply, kept for the pin order and unused
    * - VSS
      - Ground
 
@@ -147,18 +217,18 @@ Figures with the 0.5 x 5 um unit, schematic:
      - ``fit``
    * - VC2 (V)
      - 0.987
-     - 1.031
-     - 0.934
+     - 1.032
+     - 0.933
      - ``vc2_op``
    * - M2 vgs - vth (mV)
-     - +3.2
+     - +2.8
      - +1.4
-     - +8.7
+     - +7.4
      - ``vc2_op``
    * - Buffer offset (mV)
-     - -0.3
-     - -1.8
-     - +1.1
+     - -0.4
+     - -2.0
+     - +1.0
      - ``vc2_op``
 
 The fit's width and the unit's narrow channel move the pair's threshold, so the
@@ -336,16 +406,20 @@ check of fault R1 only.
 Replica
 -------
 
-Figures from ``signoff sim signoff/lpf.toml vc2_op --corner C``, schematic,
-with the four composites of lpf_core loading VC2. The buffer offset is VC2
-minus the replica node, and the buffer current is what VDDIO supplies beyond
-IREP and the replica branch (bias branch and tail).
+Figures from ``signoff sim signoff/lpf.toml vc2_op --corner C`` (``make op``),
+schematic. The testbench runs lpf_bias from a 10 uA IBIAS with a pfet_01v8_lvt
+4 x 1 um diode on IB1 and IB2 in place of each OTA's input, and loads VC2 with
+the four composites of lpf_core. The replica current is read without the
+composites' junction leakage from VCM (about 1.4 nA at ff_hot). The buffer
+offset is VC2 minus the replica node, and the buffer current is what VDDIO
+supplies beyond IREP and the replica branch (bias branch and tail).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - VC2 (V)
+     - IREP (nA)
      - Replica current (nA)
      - M2 vgs - vth (mV)
      - Buffer offset (mV)
@@ -353,67 +427,110 @@ IREP and the replica branch (bias branch and tail).
      - Mirror VSD - vdsat (V)
      - Pair VDS (V)
    * - tt
-     - 0.978
-     - 23.9
-     - +1.8
-     - -0.2
-     - 4.07
-     - 0.76
-     - 0.63
+     - 0.9871
+     - 124.8
+     - 249.3
+     - +2.8
+     - -0.4
+     - 4.10
+     - 0.66
+     - 0.54
    * - ss_cold
-     - 1.017
-     - 23.7
-     - -1.8
-     - -1.7
-     - 4.03
-     - 0.55
-     - 0.35
+     - 1.0316
+     - 125.5
+     - 250.4
+     - +1.4
+     - -2.0
+     - 4.10
+     - 0.44
+     - 0.26
    * - ff_hot
-     - 0.930
-     - 23.6
-     - +8.8
-     - +1.1
-     - 4.12
-     - 0.99
-     - 0.93
+     - 0.9332
+     - 122.8
+     - 245.6
+     - +7.4
+     - +1.0
+     - 4.08
+     - 0.89
+     - 0.84
 
 vth is the model's own threshold of a probe unit biased like M2 (source on VCM,
-drain at VCM, body at 0). M2 sits at threshold, between -1.8 and +8.8 mV, and
+drain at VCM, body at 0). M2 sits between +1.4 and +7.4 mV above threshold, and
 not 0 to 50 mV below it as the architecture aims. The lower currents that put
 it below threshold cost linearity at ff_hot (15 nA gave -49 dB there with the
 unbuffered replica). The pair VDS is that of the input device on the mirror
 side, the smallest in the buffer. The models carry no gate leakage, and the
-junction leakage on VC2 is below 1e-7 % of the replica current.
+junction leakage on VC2 is below 1e-7 % of the replica current. At tt the
+chain takes 22.6 uA from VDD (IBIAS and both OTA currents included) and
+4.5 uA from VDDIO.
 
-We checked start-up with a scratch testbench (not kept in the project): lpf_vc2
-with 32 cap_mim_m3_1 31.47 um squares (about 64 pF) on VC2 in place of the
-800 M2 gates, VCM held at 0.45 V, and IREP ramped with the core supply. The
-table gives the time from the later supply at 90% to VC2 within 5 mV of its
-final value. VC2 does not overshoot.
+Before this chain, ``vc2_op`` drove IREP from an ideal 50 nA source and gave
+VC2 = 0.9873, 1.0313 and 0.9344 V. The new chain stays within 1.2 mV of those
+values at every corner. Note that the first cut's own lpf_bias gave 1.0195,
+1.0348 and 0.9941 V in the same testbench, so the filter's figures of the
+first cut were taken at those levels (see the open items).
 
-.. list-table::
+Mismatch
+--------
+
+The vc2_mismatch testbench (``signoff sim signoff/lpf.toml vc2_mismatch
+--corner tt --samples 30``) runs the same chain without the composites and
+prints M2's overdrive, VC2 - VCM - vth. The threshold probe stands for the mean
+of the composites' M2 units and must carry no mismatch of its own. The kit
+divides its VT mismatch by sqrt(mult) and uses mult nowhere else, so the probe
+is one unit with mult=10000 (0.035 mV of sigma). With mult=1 the same 30
+samples give a sigma of 4.4 mV. The overdrive splits into the replica node's
+share (replica node - VCM - vth) and the buffer offset.
+
+.. list-table:: 30 samples at tt, schematic
    :header-rows: 1
 
-   * - Corner
-     - Ramp
-     - VDDIO last (us)
-     - VDDIO first (us)
-   * - ss_cold
-     - 10 us
-     - 20.5
-     - 26.6
-   * - ss_cold
-     - 1 ms
-     - 0
-     - 0
-   * - ff_hot
-     - 10 us
-     - 12.7
-     - 19.5
-   * - ff_hot
-     - 1 ms
-     - 0
-     - 4.3
+   * - Figure
+     - Mean
+     - Sigma
+     - First cut, mean
+     - First cut, sigma
+   * - M2 overdrive (mV)
+     - +2.96
+     - 1.32
+     - +32.2
+     - 10.8
+   * - Replica share (mV)
+     - +3.15
+     - 1.21
+     - +32.9
+     - 10.7
+   * - Buffer offset (mV)
+     - -0.18
+     - 0.66
+     - -0.70
+     - 1.06
+   * - IREP (nA)
+     - 124.7
+     - 0.48
+     - 92.4
+     - 16.7
+
+The first cut's columns come from the same testbench run on the first cut's
+cells. Its IREP spread (18 % sigma) came from the 0.5 um2 devices of its
+second mirror stage. Most of the remaining 1.2 mV of the replica share is the
+VT spread of the ten replica units, which a larger count would cut further at
+the cost of VDDIO current.
+
+The start testbench watches VC2 in the whole filter
+(``signoff sim signoff/lpf.toml start --corner C``, schematic). At ss_cold with
+10 us ramps VC2 is within 5 mV of its final 1.0315 V at 22.5 us when VDDIO
+ramps last (from 11 to 21 us) and at 12.3 us when the core supply ramps last,
+and it settles by 20.1 us when VCM is released at 20 us. Every case of the row
+settles within 9.5 us, the overload case being the slowest. At ff_hot VC2 is
+within 5 mV of its final 0.9336 V at 21.2 us, 9.6 us and 20.5 us in the same
+three cases, while the row itself still fails there because OTA1's outputs
+end 22 mV above VCM.
+
+With about 17 pF of gates on VC2 a 10 mV step of VCM reaches 90 % in about
+1 us without overshoot at ss_cold and ff_hot. With only 2 pF it overshoots by
+11 to 12 % (scratch step test, not kept in the project), because the larger
+load devices bring the mirror pole down.
 
 Before the buffer, 25 nA charged the gates at about 2.6 ms per volt.
 
@@ -507,7 +624,60 @@ Open items
 - In the filter all four composites share VC2, so the pumping adds up, though
   the 65 pF of gates also lowers the impedance at 80 kHz. The figures above
   are for one composite.
-- The whole-filter start-up row (``start``) has not been run with the buffer.
-- Mismatch (offset and HD2 rows) and the passives-against-transistors
-  crossings have not been run on this block. The buffer's random offset adds
-  to M2's overdrive like the systematic one.
+- The filter's THD moves with the VC2 level. The table compares the first
+  cut's cells (VC2 at 1.0195, 1.0348 and 0.9941 V), the chain above and a
+  variant of it with a 0.35 x 125 um replica resistor (M2 38 mV above
+  threshold at every corner), each from ``signoff sim signoff/lpf.toml thd
+  --corner C``, schematic. The variant gives back the first cut's THD at tt
+  but needs VC1 = 1.70 V in the 400 kHz range at ss_cold, the end of the
+  tuning range, so the level of the chain above is kept. A level that suits
+  all three corners has to be chosen with the composite.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Range
+       - First cut (dB)
+       - This chain (dB)
+       - Variant (dB)
+       - Tuned VC1, this chain (V)
+     * - tt
+       - 100 kHz
+       - -68.2
+       - -63.1
+       - -69.0
+       - 1.132
+     * - tt
+       - 400 kHz
+       - -60.4
+       - -56.7
+       - -60.7
+       - 1.161
+     * - ss_cold
+       - 100 kHz
+       - -71.0
+       - -70.3
+       - -76.9
+       - 1.297
+     * - ss_cold
+       - 400 kHz
+       - -62.2
+       - -62.1
+       - -65.7 (VC1 at 1.70 V)
+       - 1.398
+     * - ff_hot
+       - 100 kHz
+       - -69.1
+       - -59.5
+       - -60.7
+       - 1.019
+     * - ff_hot
+       - 400 kHz
+       - -52.9
+       - -59.1
+       - -58.4
+       - 1.043
+
+- The passives-against-transistors crossings have not been run on this
+  block.

@@ -109,6 +109,39 @@ Benches
   folder without signoff's ``.spiceinit`` (``set ngbehavior=hsa``). Scratch
   runs copy that file first.
 
+Bias chain and replica
+----------------------
+
+The figures in this section come from ``vc2_op`` and ``vc2_mismatch`` (30
+samples at tt) and from ``thd`` and ``tune``, schematic.
+
+- The first cut's lpf_bias sank 97, 54 and 152 nA from IREP at tt, ss_cold and
+  ff_hot instead of 50 nA, so in the filter M2 sat 35, 5 and 68 mV above
+  threshold rather than the 3, 1 and 9 mV that vc2_op printed. Cause: unequal
+  small devices in weak inversion (0.5 x 2.5 um against 2 x 2 um, 5 x 1 um
+  against 0.5 x 1 um) whose thresholds depend on their geometry, and a
+  vc2_op that fed IREP from an ideal source. The same fault explains why the
+  filter tuned to VC1 = 1.217 V at tt while the lone composite reached its
+  225 kOhm at 1.112 V: the higher VC2 made M2 carry more of the R2 branch, r
+  rose, and M1 had to conduct more. Fix: every device of lpf_bias is the same
+  6 x 10 um unit, a series stack of 19 units sets the IREP ratio, and vc2_op
+  runs from IBIAS. IREP is now 123 to 126 nA at the three corners.
+- The sigma of M2's overdrive was 10.8 mV over 30 samples (the replica chain
+  of small devices, fault D3 of the review). Fix: 60 um2 units in the chain,
+  ten M2 units in parallel as the replica, and a larger buffer pair and load
+  (1.32 mV, buffer offset included).
+- vc2_op read the replica current about 6 % low at ff_hot, because i(vcm)
+  included the composites' junction leakage. Fix: the loads' VCM has its own
+  meter.
+- A stack of 10 units left VC2 2.0 to 3.4 mV low and a stack of 9 left it 1.8
+  to 2.6 mV high. Fix: 19 units with a 1:2 mirror into ten replica units.
+- With the replica at its intended level, the filter's THD at tt fell from
+  -68.2 to -63.1 dB (100 kHz) and from -60.4 to -56.7 dB (400 kHz), and at
+  ff_hot in the 100 kHz range from -69.1 to -59.5 dB, because the first cut's
+  THD figures had been taken at the higher VC2. A replica about 38 mV above
+  threshold restored tt, but needed VC1 = 1.70 V in the 400 kHz range at
+  ss_cold, so it was not used. Every THD row is still met.
+
 VC2 buffer
 ----------
 

@@ -6,19 +6,28 @@ port iopin IB2 0 -360
 port iopin IREP 0 -340
 port iopin VDD 0 -320
 port iopin VSS 0 -300
+note 0 -260 "VDD stays a port for the order of the pins; no device draws from it"
+
+# Every device below is the same 6 x 10 um unit, one instance each.
+set unitW 6
+set unitL 10
 
 # reference and OTA mirrors
-nmos nfet_01v8_lvt {MR[3:0]} 200 0 2 2 1 {D IBIAS G IBIAS S VSS B VSS}
-nmos nfet_01v8_lvt {MA[1:0]} 400 0 2 2 1 {D IB1 G IBIAS S VSS B VSS}
-nmos nfet_01v8_lvt {MB[2:0]} 600 0 2 2 1 {D IB2 G IBIAS S VSS B VSS}
-note 160 80 "Unit 2.5 uA. Four units take the 10 uA reference, two feed OTA1 and three OTA2"
+nmos nfet_01v8_lvt {MR[3:0]} 200 0 $unitW $unitL 1 {D IBIAS G IBIAS S VSS B VSS}
+nmos nfet_01v8_lvt {MA[1:0]} 400 0 $unitW $unitL 1 {D IB1 G IBIAS S VSS B VSS}
+nmos nfet_01v8_lvt {MB[2:0]} 600 0 $unitW $unitL 1 {D IB2 G IBIAS S VSS B VSS}
+note 160 80 "2.5 uA a unit: four take the 10 uA reference, two feed OTA1 and three OTA2"
+note 160 100 "60 um2 units at W/L = 0.6 sit in moderate inversion, 0.6 % sigma of current each"
 
-# replica current, second stage
-nmos nfet_01v8_lvt MS 800 0 0.5 2.5 1 {D rp G IBIAS S VSS B VSS}
-pmos pfet_01v8_lvt MPD 800 -200 5 1 1 {S VDD D rp G rp B VDD}
-pmos pfet_01v8_lvt MPO 1000 -200 0.5 1 1 {S VDD D rn G rp B VDD}
-nmos nfet_01v8_lvt MND 1000 0 0.5 4 1 {D rn G rn S VSS B VSS}
-nmos nfet_01v8_lvt MNO 1200 0 0.5 4 1 {D IREP G rn S VSS B VSS}
-note 760 80 "0.5 uA, then 10:1 in the PMOS pair, so IREP is 50 nA"
+# replica current
+# A series stack of 19 units is one device 19 units long, so it sinks a 19th
+# of a unit's current at the same gate voltage without a narrow or short device.
+set stackLength 19
+for {set unit 0} {$unit < $stackLength} {incr unit} {
+  set drain [expr {$unit == $stackLength - 1 ? "IREP" : "stack[expr {$unit + 1}]"}]
+  set source [expr {$unit == 0 ? "VSS" : "stack$unit"}]
+  nmos nfet_01v8_lvt MS$unit [expr {800 + 200 * $unit}] 0 $unitW $unitL 1 [list D $drain G IBIAS S $source B VSS]
+}
+note 760 80 "Nineteen units in series sink about 125 nA from IREP"
 
 save [lindex $argv 0]
