@@ -22,6 +22,10 @@ vrange range_source 0 {rangelevel * vddio}
 .param rangelevel=0
 rrange range_source range 1k
 xdut inp inn outp outn vcm vc1 ibias range vdd vddio 0 lpf
+
+* Newton converges directly from VCM on the loop's nodes, not from zero
+.nodeset v(xdut.xcore.s1a)=0.45 v(xdut.xcore.s1b)=0.45 v(xdut.xcore.o1a)=0.45 v(xdut.xcore.o1b)=0.45
+.nodeset v(xdut.xcore.s2a)=0.45 v(xdut.xcore.s2b)=0.45 v(outp)=0.45 v(outn)=0.45
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 

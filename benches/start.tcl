@@ -76,7 +76,8 @@ foreach {name coreStart coreRamp ioStart ioRamp kind} $cases {
     set stop [expr {$from + $observe}]
     set step [expr {min($stop / $points, 4e-6)}]
 
-    set fixture [::lpf::bench::fixture lpf 100k $vc1 $sourceP $sourceN]
+    # Supplies that start at zero need no nodesets, and .ic sets the outputs in one case.
+    set fixture [::lpf::bench::fixture lpf 100k $vc1 $sourceP $sourceN 0]
     set fixture [string map [list "vdd vdd 0 {vdd}" [supplyLine vdd vdd $vdd $coreStart $coreRamp] \
                                  "vddio vddio 0 {vddio}" [supplyLine vddio vddio $vddio $ioStart $ioRamp]] $fixture]
     if {$kind eq "vcm_open"} {

@@ -30,7 +30,8 @@ proc ::lpf::bench::rangeLevel {range} {
 # Sources, loads and source impedances around the filter. TOP is lpf (with its
 # decode) or lpf_core (with kit inverters on SEL_LO and SEL_HI). The two input
 # sources are whole element lines that drive inp_source and inn_source.
-proc ::lpf::bench::fixture {top range vc1 sourceP sourceN} {
+# NODESETS 0 leaves the operating point to Newton alone.
+proc ::lpf::bench::fixture {top range vc1 sourceP sourceN {nodesets 1}} {
     variable root
     set lines [list \
         ".include \"$root/spice/lpf.spice\"" \
@@ -54,6 +55,7 @@ proc ::lpf::bench::fixture {top range vc1 sourceP sourceN} {
     switch -- $top {
         lpf {
             lappend lines "xdut inp inn outp outn vcm vc1 ibias range vdd vddio 0 lpf"
+            set core xdut.xcore
         }
         lpf_core {
             lappend lines \
@@ -61,10 +63,23 @@ proc ::lpf::bench::fixture {top range vc1 sourceP sourceN} {
                 "xselbar range 0 0 vddio vddio range_n sky130_fd_sc_hd__inv_1" \
                 "xselhi range_n 0 0 vddio vddio sel_hi sky130_fd_sc_hd__inv_1" \
                 "xdut inp inn outp outn vcm vc1 ibias sel_lo sel_hi vdd vddio 0 lpf_core"
+            set core xdut
         }
         default {
             error "unknown top '$top': use lpf or lpf_core"
         }
+    }
+
+    # Integrator 1 is lossless, so the DC loop runs through both OTAs, and
+    # Newton from zero needs gmin stepping (about 300 iterations) at every
+    # operating point and DC sweep point. Starting the loop's nodes at VCM
+    # cuts that to about 25.
+    if {$nodesets} {
+        set values {}
+        foreach node {s1a s1b o1a o1b s2a s2b} {
+            lappend values "v($core.$node)=0.45"
+        }
+        lappend lines ".nodeset [join $values] v(outp)=0.45 v(outn)=0.45"
     }
     return [join $lines \n]
 }
