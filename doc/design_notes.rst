@@ -101,10 +101,13 @@ Benches
   the corrected error at 4 f0 was 0.077 dB with 32 points and 0.078 dB with
   64 points (``signoff sim signoff/lpf.toml func --corner tt``, schematic).
 - Every DC point and every operating point after an ``alter`` of the whole
-  core needs ngspice's dynamic gmin stepping, about 400 Newton iterations and
-  3 s a point. Raising itl2 to 300 made the hd2 sweep slower (64 s against
-  36 s for 11 points), so it was dropped. The cause of the slow convergence
-  was not found.
+  core needed ngspice's dynamic gmin stepping, about 300 Newton iterations and
+  3 s a point, so an 11-point hd2 sweep took 36 s. Raising itl2 to 300 made it
+  slower (64 s). Cause: integrator 1 is lossless, so the DC loop runs through
+  both OTAs and Newton from zero does not converge. lpf_vc2 alone also needed
+  gmin stepping before its redesign. Fix: nodesets at 0.45 V on the
+  integrators' summing and output nodes (23 iterations, and the sweep takes
+  4.5 s). The tuned VC1 and THD at tt did not change.
 - Decks written by signoff fail with a negative Pclm when run by hand in a
   folder without signoff's ``.spiceinit`` (``set ngbehavior=hsa``). Scratch
   runs copy that file first.
