@@ -3,9 +3,11 @@
 * PROBED INTEGRATORS
 * These are defined ahead of lpf_core.spice, so ngspice keeps them and ignores the
 * product definitions of the same names with a warning. Each one breaks the loop
-* between its OTA and the feedback network that lpf_integrator.spice defines.
+* between its OTA and the feedback network that lpf_integrator.spice defines, and
+* feeds the OTA's CMFB reference through a source of its own.
 .subckt lpf_int1 SA SB OA OB VCM IB VDD VSS
-xota SB SA ta tb VCM IB VDD VSS lpf_ota1
+xota SB SA ta tb vref IB VDD VSS lpf_ota1
+vref vref VCM dc 0 ac 0
 vpa ta OA dc 0 ac 0
 vpb tb OB dc 0 ac 0
 ipa 0 OA dc 0 ac 0
@@ -14,7 +16,8 @@ xnet SA SB OA OB VSS lpf_int1_net
 .ends lpf_int1
 
 .subckt lpf_int2 SA SB OA OB VCM IB VDD VSS
-xota SB SA ta tb VCM IB VDD VSS lpf_ota2
+xota SB SA ta tb vref IB VDD VSS lpf_ota2
+vref vref VCM dc 0 ac 0
 vpa ta OA dc 0 ac 0
 vpb tb OB dc 0 ac 0
 ipa 0 OA dc 0 ac 0
@@ -27,7 +30,7 @@ xnet SA SB OA OB VSS lpf_int2_net
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
 vddio vddio 0 {vddio}
-vcm vcm_source 0 dc 0.45 ac 0
+vcm vcm_source 0 dc 0.45
 rcm vcm_source vcm 500
 vvc1 vc1_source 0 0.9
 rvc1 vc1_source vc1 10k
@@ -35,8 +38,8 @@ ibias vdd ibias 10u
 ribias vdd ibias 10meg
 
 * INPUTS AT COMMON MODE
-vinp inp_source 0 0.45
-vinn inn_source 0 0.45
+vinp inp_source 0 dc 0.45 ac 0
+vinn inn_source 0 dc 0.45 ac 0
 rinp inp_source inp 200
 rinn inn_source inn 200
 
@@ -65,11 +68,31 @@ foreach range 100k 400k
   foreach vc1 0.9 1.3 1.7
     alter vvc1 dc = $vc1
 
+    * OUTPUT COMMON MODE
+    op
+    let cm1_mv = 1000 * ((v(xdut.o1a) + v(xdut.o1b)) / 2 - v(vcm))
+    let cm2_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
+    print cm1_mv cm2_mv
+
+    * GAIN UNDER LOAD
+    * A slow differential input leaves every OTA in its own load, so output over
+    * input at 1 Hz is its DC gain there.
+    alter vinp acmag = 0.5
+    alter vinn acmag = 0.5
+    alter vinn acphase = 180
+    ac lin 1 1 1
+    alter vinp acmag = 0
+    alter vinn acmag = 0
+    let a01_db = db((v(xdut.o1a) - v(xdut.o1b)) / (v(xdut.s1b) - v(xdut.s1a)))
+    let a02_db = db((v(outp) - v(outn)) / (v(xdut.s2b) - v(xdut.s2a)))
+    print a01_db a02_db
+
     foreach ota 1 2
       set pa = v.xdut.xint{$ota}.vpa
       set pb = v.xdut.xint{$ota}.vpb
       set qa = i.xdut.xint{$ota}.ipa
       set qb = i.xdut.xint{$ota}.ipb
+      set ref = v.xdut.xint{$ota}.vref
       if $ota = 1
         set oa = xdut.o1a
         set ob = xdut.o1b
@@ -83,7 +106,7 @@ foreach range 100k 400k
       alter $pa acmag = 0.5
       alter $pb acmag = 0.5
       alter $pb acphase = 180
-      ac dec 20 1k 1g
+      ac dec 20 100k 1g
       let va = v(xdut.xint{$ota}.ta) - v(xdut.xint{$ota}.tb)
       let vb = v($oa) - v($ob)
       let tv = -va / vb
@@ -95,7 +118,7 @@ foreach range 100k 400k
       alter $qa acmag = 0.5
       alter $qb acmag = 0.5
       alter $qb acphase = 180
-      ac dec 20 1k 1g
+      ac dec 20 100k 1g
       let ia = i($pa) - i($pb)
       let ti = -ia / (ia + 1)
       alter $qa acmag = 0
@@ -125,20 +148,19 @@ foreach range 100k 400k
       end
       print pm_dm_deg
       print gbw{$ota}_mhz
-    end
 
-    * CM LOOP GAIN
-    * The CMFB loop closes inside lpf_ota, so a break at the OTA pins does not
-    * cut it. The sense node follows VCM as T / (1 + T), from which T is taken.
-    alter vcm acmag = 1
-    ac dec 20 1k 1g
-    alter vcm acmag = 0
-    foreach ota 1 2
-      echo "range $range, vc1 $vc1 V, OTA$ota CMFB"
-      let follow = v(xdut.xint{$ota}.xota.vcs) / v(vcm)
+      * CM LOOP GAIN
+      * The CMFB loop closes inside the OTA, so a break at its pins does not cut
+      * it. The sense node follows the OTA's own reference as T / (1 + T), and
+      * that reference reaches nothing else, so T is exact.
+      alter $ref acmag = 1
+      ac dec 20 10 1g
+      alter $ref acmag = 0
+      let follow = v(xdut.xint{$ota}.xota.vcs) / v(xdut.xint{$ota}.vref)
       let loop = follow / (1 - follow)
       let loop_db = db(loop)
       let loop_deg = 180 / pi * cph(loop)
+      let tcm{$ota}_db = loop_db[0]
       let crossing = 0
       meas ac crossing when loop_db = 0 fall = last
       if crossing > 0
@@ -153,6 +175,7 @@ foreach range 100k 400k
         let pm_cm_deg = -999
       end
       print pm_cm_deg
+      print tcm{$ota}_db
     end
   end
 end
