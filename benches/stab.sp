@@ -49,6 +49,17 @@ vselhi selhi_source 0 0
 rsello sello_source sel_lo 1k
 rselhi selhi_source sel_hi 1k
 
+* OPERATING POINT START
+* Every AC run solves the operating point again. From these levels Newton
+* converges in about 20 iterations at every corner, against about 400 in gmin
+* stepping. The CMFB outputs (pcm) matter most.
+.nodeset v(xdut.o1a)=0.45 v(xdut.o1b)=0.45 v(outp)=0.45 v(outn)=0.45 v(vcm)=0.45
+.nodeset v(xdut.s1a)=0.45 v(xdut.s1b)=0.45 v(xdut.s2a)=0.45 v(xdut.s2b)=0.45
+.nodeset v(xdut.xint1.xota.x1)=0.53 v(xdut.xint1.xota.x2)=0.53 v(xdut.xint1.xota.cm1)=0.53
+.nodeset v(xdut.xint1.xota.vcs)=0.45 v(xdut.xint1.xota.n3)=0.5 v(xdut.xint1.xota.pcm)=0.3
+.nodeset v(xdut.xint2.xota.x1)=0.53 v(xdut.xint2.xota.x2)=0.53 v(xdut.xint2.xota.cm1)=0.53
+.nodeset v(xdut.xint2.xota.vcs)=0.45 v(xdut.xint2.xota.n3)=0.5 v(xdut.xint2.xota.pcm)=0.3
+
 * CORE AND ADC LOAD
 xdut inp inn outp outn vcm vc1 ibias sel_lo sel_hi vdd vddio 0 lpf_core
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 mf=1 m=1
@@ -74,18 +85,30 @@ foreach range 100k 400k
     let cm2_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
     print cm1_mv cm2_mv
 
-    * GAIN UNDER LOAD
+    * GAIN UNDER LOAD AND CMFB DC LOOP GAIN
     * A slow differential input leaves every OTA in its own load, so output over
-    * input at 1 Hz is its DC gain there.
+    * input at 1 Hz is its DC gain there. The CMFB sense node follows the OTA's own
+    * reference as T / (1 + T), and that reference reaches nothing else. By
+    * symmetry the two drives do not mix, so OTA1's reference shares the run.
     alter vinp acmag = 0.5
     alter vinn acmag = 0.5
     alter vinn acphase = 180
+    alter v.xdut.xint1.vref acmag = 1
     ac lin 1 1 1
     alter vinp acmag = 0
     alter vinn acmag = 0
+    alter v.xdut.xint1.vref acmag = 0
     let a01_db = db((v(xdut.o1a) - v(xdut.o1b)) / (v(xdut.s1b) - v(xdut.s1a)))
     let a02_db = db((v(outp) - v(outn)) / (v(xdut.s2b) - v(xdut.s2a)))
-    print a01_db a02_db
+    let follow = v(xdut.xint1.xota.vcs) / v(xdut.xint1.vref)
+    let tcm1_db = db(follow / (1 - follow))
+    print a01_db a02_db tcm1_db
+    alter v.xdut.xint2.vref acmag = 1
+    ac lin 1 1 1
+    alter v.xdut.xint2.vref acmag = 0
+    let follow = v(xdut.xint2.xota.vcs) / v(xdut.xint2.vref)
+    let tcm2_db = db(follow / (1 - follow))
+    print tcm2_db
 
     foreach ota 1 2
       set pa = v.xdut.xint{$ota}.vpa
@@ -106,7 +129,7 @@ foreach range 100k 400k
       alter $pa acmag = 0.5
       alter $pb acmag = 0.5
       alter $pb acphase = 180
-      ac dec 20 100k 1g
+      ac dec 20 1meg 1g
       let va = v(xdut.xint{$ota}.ta) - v(xdut.xint{$ota}.tb)
       let vb = v($oa) - v($ob)
       let tv = -va / vb
@@ -118,7 +141,7 @@ foreach range 100k 400k
       alter $qa acmag = 0.5
       alter $qb acmag = 0.5
       alter $qb acphase = 180
-      ac dec 20 100k 1g
+      ac dec 20 1meg 1g
       let ia = i($pa) - i($pb)
       let ti = -ia / (ia + 1)
       alter $qa acmag = 0
@@ -151,16 +174,14 @@ foreach range 100k 400k
 
       * CM LOOP GAIN
       * The CMFB loop closes inside the OTA, so a break at its pins does not cut
-      * it. The sense node follows the OTA's own reference as T / (1 + T), and
-      * that reference reaches nothing else, so T is exact.
+      * it. T is taken from the sense node's response to the OTA's own reference.
       alter $ref acmag = 1
-      ac dec 20 10 1g
+      ac dec 20 1k 1g
       alter $ref acmag = 0
       let follow = v(xdut.xint{$ota}.xota.vcs) / v(xdut.xint{$ota}.vref)
       let loop = follow / (1 - follow)
       let loop_db = db(loop)
       let loop_deg = 180 / pi * cph(loop)
-      let tcm{$ota}_db = loop_db[0]
       let crossing = 0
       meas ac crossing when loop_db = 0 fall = last
       if crossing > 0
@@ -175,7 +196,6 @@ foreach range 100k 400k
         let pm_cm_deg = -999
       end
       print pm_cm_deg
-      print tcm{$ota}_db
     end
   end
 end

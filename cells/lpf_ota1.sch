@@ -28,17 +28,17 @@ C {lab_pin.sym} 620 -370 0 0 {name=l18 sig_type=std_logic lab=ctail}
 C {lab_pin.sym} 580 -400 0 0 {name=l19 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 620 -400 0 0 {name=l20 sig_type=std_logic lab=VDD}
 T {Tail 4:1 of IB, wide so it keeps its vds at ss_cold. The CMFB tail is a small fraction of IB} 140 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M1 L=2 W=500 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M1 L=2 W=600 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l21 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 -170 0 0 {name=l22 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 380 -200 0 0 {name=l23 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 420 -200 0 0 {name=l24 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=M2 L=2 W=500 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=M2 L=2 W=600 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 0 {name=l25 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 -170 0 0 {name=l26 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 580 -200 0 0 {name=l27 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 620 -200 0 0 {name=l28 sig_type=std_logic lab=tail}
-T {Weak inversion at ss_cold with the wells on the tail. Long, because its gds sets the first-stage gain} 380 -280 0 0 0.2 0.2 {}
+T {Weak inversion at ss_cold with the wells on the tail. Long, because its gds sets the first-stage gain. OTA1 area is set by offset} 380 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=ML1 L=6 W=36 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l29 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 380 0 0 0 {name=l30 sig_type=std_logic lab=cm1}
@@ -57,14 +57,14 @@ C {sky130_fd_pr/res_high_po.sym} 900 -100 0 0 {name=RS2 W=0.35 L=2000 model=res_
 C {lab_pin.sym} 900 -130 0 0 {name=l40 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 900 -70 0 0 {name=l41 sig_type=std_logic lab=cm1}
 C {lab_pin.sym} 880 -100 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -100 0 0 {name=CS1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -100 0 0 {name=CS1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -130 0 0 {name=l43 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1000 -70 0 0 {name=l44 sig_type=std_logic lab=cm1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -100 0 0 {name=CS2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -100 0 0 {name=CS2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -130 0 0 {name=l45 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1100 -70 0 0 {name=l46 sig_type=std_logic lab=cm1}
 T {Loads as far into strong inversion as the pair's vds at ff_hot allows, so their mismatch is divided by the pair's higher gm/Id} 780 -200 0 0 0.2 0.2 {}
-T {Sense capacitors keep the first-stage CM node fast} 780 -180 0 0 0.2 0.2 {}
+T {Sense capacitors bypass the load gates. Smaller ones let the first-stage CM loop oscillate at ss_cold} 780 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 0 0 0 {name=MD1 L=1 W=45 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 0 {name=l47 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1280 0 0 0 {name=l48 sig_type=std_logic lab=x1}
@@ -75,22 +75,22 @@ C {lab_pin.sym} 1520 -30 0 0 {name=l51 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1480 0 0 0 {name=l52 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1520 30 0 0 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 0 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -400 0 0 {name=MP1 L=1 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -400 0 0 {name=MP1 L=1 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 -430 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1320 -370 0 0 {name=l56 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1280 -400 0 0 {name=l57 sig_type=std_logic lab=pcm}
 C {lab_pin.sym} 1320 -400 0 0 {name=l58 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -400 0 0 {name=MP2 L=1 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -400 0 0 {name=MP2 L=1 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -430 0 0 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 -370 0 0 {name=l60 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1480 -400 0 0 {name=l61 sig_type=std_logic lab=pcm}
 C {lab_pin.sym} 1520 -400 0 0 {name=l62 sig_type=std_logic lab=VDD}
 T {Shorter than the loads to keep x1 fast, so the mirror ratio moves with the corner (OTA1 14 uA at ss_cold, 46 uA at ff_hot)} 1260 60 0 0 0.2 0.2 {}
 T {All of the load current comes from the CMFB, so both outputs can be pulled off VDD} 1260 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -250 0 0 {name=CC1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -250 0 0 {name=CC1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -280 0 0 {name=l63 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1700 -220 0 0 {name=l64 sig_type=std_logic lab=z1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -250 0 0 {name=CC2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -250 0 0 {name=CC2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -280 0 0 {name=l65 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1800 -220 0 0 {name=l66 sig_type=std_logic lab=z2}
 C {sky130_fd_pr/res_high_po.sym} 1700 -100 0 0 {name=RC1 W=0.35 L=7 model=res_high_po spiceprefix=X mult=1}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 2220 70 0 0 {name=l95 sig_type=std_logic lab=pcm}
 C {lab_pin.sym} 2180 100 0 0 {name=l96 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 2220 130 0 0 {name=l97 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 100 0 0 {name=l98 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2400 -100 0 0 {name=RF W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 -100 0 0 {name=RF W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 -130 0 0 {name=l99 sig_type=std_logic lab=pcm}
 C {lab_pin.sym} 2400 -70 0 0 {name=l100 sig_type=std_logic lab=zf}
 C {lab_pin.sym} 2380 -100 0 0 {name=l101 sig_type=std_logic lab=VSS}

@@ -6,19 +6,19 @@ source [file join [file dirname [info script]] sch.tcl]
 set sizes {
   lpf_ota1 {
     bias {64 1 16} tail {256 1 64} ctail {4 1 1}
-    pair {500 2 50} load {36 6 4} sense 2000 sensecap {10 10}
-    driver {45 1 9} pload {12 1 2}
-    miller {24 24} null 7
+    pair {600 2 60} load {36 6 4} sense 2000 sensecap {30 30}
+    driver {45 1 9} pload {6 1 2}
+    miller {32 32} null 7
     cmsense 1000 cmsensecap {6 6}
-    cmpair {12 3 2} cmload {2 4 1} cmcomp {20 20} cmnull 12
+    cmpair {12 3 2} cmload {2 4 1} cmcomp {20 20} cmnull 20
   }
   lpf_ota2 {
-    bias {64 1 16} tail {256 1 64} ctail {8 1 2}
-    pair {300 1 30} load {32 4 4} sense 1000 sensecap {8 8}
+    bias {64 1 16} tail {256 1 64} ctail {4 1 1}
+    pair {600 1.5 60} load {32 4 4} sense 1000 sensecap {26 26}
     driver {40 1 8} pload {8 1 2}
-    miller {24 24} null 6
+    miller {34 34} null 7
     cmsense 1000 cmsensecap {6 6}
-    cmpair {12 3 2} cmload {2 4 1} cmcomp {20 20} cmnull 5
+    cmpair {12 3 2} cmload {2 4 1} cmcomp {17 17} cmnull 14
   }
 }
 set cell [file rootname [file tail [lindex $argv 0]]]
@@ -43,7 +43,7 @@ note 140 -480 "Tail 4:1 of IB, wide so it keeps its vds at ss_cold. The CMFB tai
 # input pair
 pmos pfet_01v8_lvt M1 400 -200 {*}[size pair] {S tail D x1 G INP B tail}
 pmos pfet_01v8_lvt M2 600 -200 {*}[size pair] {S tail D x2 G INN B tail}
-note 380 -280 "Weak inversion at ss_cold with the wells on the tail. Long, because its gds sets the first-stage gain"
+note 380 -280 "Weak inversion at ss_cold with the wells on the tail. Long, because its gds sets the first-stage gain. OTA1 area is set by offset"
 
 # first-stage loads and their CM sense
 nmos nfet_01v8_lvt ML1 400 0 {*}[size load] {D x1 G cm1 S VSS B VSS}
@@ -53,7 +53,7 @@ res RS2 900 -100 0.35 [size sense] {P x2 M cm1 B VSS}
 cap CS1 1000 -100 {*}[size sensecap] {c0 x1 c1 cm1}
 cap CS2 1100 -100 {*}[size sensecap] {c0 x2 c1 cm1}
 note 780 -200 "Loads as far into strong inversion as the pair's vds at ff_hot allows, so their mismatch is divided by the pair's higher gm/Id"
-note 780 -180 "Sense capacitors keep the first-stage CM node fast"
+note 780 -180 "Sense capacitors bypass the load gates. Smaller ones let the first-stage CM loop oscillate at ss_cold"
 
 # output stage
 nmos nfet_01v8_lvt MD1 1300 0 {*}[size driver] {D OUTP G x1 S VSS B VSS}
