@@ -7,11 +7,11 @@ xnet SA SB OA OB VSS lpf_int1_net
 * The feedback network is a subcircuit of its own, so the stability bench can
 * break the loop between the OTA and its load and reuse the same network.
 .subckt lpf_int1_net SA SB OA OB VSS
-* The lead resistors (about 2.1 kOhm here and 3.3 kOhm in integrator 2) are set
+* The lead resistors (about 2.6 kOhm here and 2.4 kOhm in integrator 2) are set
 * by the 400 kHz range's gain at 4 f0. Both sit near 1 / (2 pi GBW C) for the
 * GBW that the stability testbench reads under load.
-xrla OA la VSS sky130_fd_pr__res_high_po w=1.41 l=8
-xrlb OB lb VSS sky130_fd_pr__res_high_po w=1.41 l=8
+xrla OA la VSS sky130_fd_pr__res_high_po w=1.41 l=10
+xrlb OB lb VSS sky130_fd_pr__res_high_po w=1.41 l=10
 xca0 la SA sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 mf=1 m=1
 xca1 la SA sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 mf=1 m=1
 xcb0 lb SB sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 mf=1 m=1
@@ -31,8 +31,8 @@ xnet SA SB OA OB VSS lpf_int2_net
 .ends lpf_int2
 
 .subckt lpf_int2_net SA SB OA OB VSS
-xrla OA la VSS sky130_fd_pr__res_high_po w=1.41 l=13
-xrlb OB lb VSS sky130_fd_pr__res_high_po w=1.41 l=13
+xrla OA la VSS sky130_fd_pr__res_high_po w=1.41 l=9
+xrlb OB lb VSS sky130_fd_pr__res_high_po w=1.41 l=9
 xca la SA sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 mf=1 m=1
 xcb lb SB sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 mf=1 m=1
 
