@@ -133,6 +133,16 @@ foreach range 100k 400k
       let va = v(xdut.xint{$ota}.ta) - v(xdut.xint{$ota}.tb)
       let vb = v($oa) - v($ob)
       let tv = -va / vb
+      * GBW UNDER LOAD
+      * The series source leaves the network on the OTA's output, so output over
+      * input pins is its open-loop gain under load. At 1 MHz that gain falls at
+      * 20 dB a decade (dominant pole near 10 kHz, second pole above 20 MHz), so
+      * its magnitude in MHz is the GBW. Its unity crossing is not used: the
+      * feedforward through the Miller capacitor flattens the gain near unity.
+      let aol_db = db(va / (v(xdut.s{$ota}b) - v(xdut.s{$ota}a)))
+      meas ac aol_1meg_db find aol_db at = 1e6
+      let gbw{$ota}_mhz = 10 ^ (aol_1meg_db / 20)
+      print gbw{$ota}_mhz
       set vplot = $curplot
       alter $pa acmag = 0
       alter $pb acmag = 0
@@ -148,8 +158,6 @@ foreach range 100k 400k
       alter $qb acmag = 0
 
       * DM LOOP GAIN
-      * The feedback factor is close to one above the corner, so the loop's unity-gain
-      * frequency is printed as the OTA's GBW under load. It errs low.
       let tvv = {$vplot}.tv
       let loop = (tvv * ti - 1) / (tvv + ti + 2)
       let loop_db = db(loop)
@@ -163,14 +171,14 @@ foreach range 100k 400k
           let phase_at = phase_at - 360
         end
         let pm_dm_deg = 180 + phase_at
-        let gbw{$ota}_mhz = crossing / 1e6
+        let loop{$ota}_mhz = crossing / 1e6
       else
         echo "DM loop gain never falls through unity"
         let pm_dm_deg = -999
-        let gbw{$ota}_mhz = 0
+        let loop{$ota}_mhz = 0
       end
       print pm_dm_deg
-      print gbw{$ota}_mhz
+      print loop{$ota}_mhz
 
       * CM LOOP GAIN
       * The CMFB loop closes inside the OTA, so a break at its pins does not cut
