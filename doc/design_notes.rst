@@ -111,6 +111,24 @@ Benches
 - Decks written by signoff fail with a negative Pclm when run by hand in a
   folder without signoff's ``.spiceinit`` (``set ngbehavior=hsa``). Scratch
   runs copy that file first.
+- In the fast and cold crossing (ff, 1.3 V, 0 C) the VC1 search of the
+  100 kHz range stopped after its 8 secant steps at VC1 = 1.125 V, and tune
+  printed an error of 4.80 %. Cause: the gain at f0 flattens at high VC1, and
+  from the starting values of 1.2 and 1.3 V the secant steps crawl towards the
+  root at 1.108 V. Fix: once two values bracket the root, the search takes
+  Illinois steps (false position with the kept end's gain halved), and it may
+  take 12 steps. The same crossing then tuned to 0.008 % in 8 steps
+  (``make crossings``, extracted lpf_rmos).
+- The extracted lpf_rmos has each of its 324 transistors as its own device,
+  as the schematic does, so the filter held 1411 transistors and the matrix
+  load took two thirds of every run (the 1 ms power-up case alone needed
+  121 s for 10679 Newton iterations, 81 s of them in the matrix load).
+  Fix: ``layout/lump.tcl`` merges parallel devices of one size on the same
+  nodes into one instance with m and mult equal to their count, and drops the
+  dummies. mult divides the kit's mismatch sigma by the square root of the
+  count, as for the same count of separate units. The 1 ms power-up case
+  then took 17 s for 11476 iterations. At tt, tune printed the same tuned VC1
+  and -3 dB error to six digits and start the same settling time.
 
 Bias chain and replica
 ----------------------

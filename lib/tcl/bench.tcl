@@ -10,7 +10,7 @@ namespace eval ::lpf::bench {
     variable vc1High 1.7
     variable vc1Start {1.2 1.3}
     variable resolution 0.5e-3
-    variable steps 8
+    variable steps 12
 }
 
 proc ::lpf::bench::f0 {range} {
@@ -86,7 +86,9 @@ proc ::lpf::bench::fixture {top range vc1 sourceP sourceN {nodesets 1}} {
 
 # VC1 SEARCH
 # Secant steps on the gain at f0 against the gain at f0/100, in dB and offset
-# by 3 dB, from two fixed starting values. The search stops once a step is
+# by 3 dB, from two fixed starting values, and Illinois steps once two values
+# bracket the root. The gain flattens at high VC1, where plain secant steps
+# crawl (8 steps left ff_cold 4.8 % off in the 100 kHz range). The search stops once a step is
 # below the resolution, or after the step count, and the final sweep is
 # measured by lpf::measure. A bench that goes on at the tuned VC1 passes its
 # own sources (each with an AC part, or fed by an AC source), its extra
@@ -124,6 +126,14 @@ let count = 0
 let step = 1
 let ga = 0
 let gb = 0
+let gn = 0
+let vn = 0
+let vl = 0
+let gl = 0
+let vh = 0
+let gh = 0
+let bracketed = 0
+let kept = 0
 let va = @FIRST@
 let vb = @SECOND@
 alter vvc1 dc = $&va
@@ -136,29 +146,68 @@ ac lin 3 @START@ @F0@
 let gain = mag(v(outp) - v(outn))
 let gb = db(gain[2] / gain[0]) + 3
 destroy
+if ga * gb < 0
+  let bracketed = 1
+  let vl = va
+  let gl = ga
+  let vh = vb
+  let gh = gb
+end
 while count < @STEPS@
   if abs(step) < @RESOLUTION@
     break
   end
-  if gb = ga
-    break
+  if bracketed
+    let vn = (vl * gh - vh * gl) / (gh - gl)
+  else
+    if gb = ga
+      break
+    end
+    let vn = vb - gb * (vb - va) / (gb - ga)
   end
-  let step = -gb * (vb - va) / (gb - ga)
-  let va = vb
-  let ga = gb
-  let vb = vb + step
-  if vb < @LOW@
-    let vb = @LOW@
+  if vn < @LOW@
+    let vn = @LOW@
   end
-  if vb > @HIGH@
-    let vb = @HIGH@
+  if vn > @HIGH@
+    let vn = @HIGH@
   end
-  alter vvc1 dc = $&vb
+  let step = vn - vb
+  alter vvc1 dc = $&vn
   ac lin 3 @START@ @F0@
   let gain = mag(v(outp) - v(outn))
-  let gb = db(gain[2] / gain[0]) + 3
+  let gn = db(gain[2] / gain[0]) + 3
   destroy
   let count = count + 1
+  * Illinois step: an end kept twice has its gain halved, so both ends move
+  if bracketed
+    if gn * gl > 0
+      let vl = vn
+      let gl = gn
+      if kept = 2
+        let gh = gh / 2
+      end
+      let kept = 2
+    else
+      let vh = vn
+      let gh = gn
+      if kept = 1
+        let gl = gl / 2
+      end
+      let kept = 1
+    end
+  else
+    if gn * gb < 0
+      let bracketed = 1
+      let vl = vb
+      let gl = gb
+      let vh = vn
+      let gh = gn
+    end
+  end
+  let va = vb
+  let ga = gb
+  let vb = vn
+  let gb = gn
 end
 echo "search_steps = $&count"
 alter vvc1 dc = $&vb
