@@ -10,8 +10,8 @@ xnet SA SB OA OB VSS lpf_int1_net
 * The lead resistors (about 2.6 kOhm here and 2.4 kOhm in integrator 2) are set
 * by the 400 kHz range's gain at 4 f0. Both sit near 1 / (2 pi GBW C) for the
 * GBW that the stability testbench reads under load.
-xrla OA la VSS sky130_fd_pr__res_high_po w=1.41 l=10
-xrlb OB lb VSS sky130_fd_pr__res_high_po w=1.41 l=10
+xrla OA la VSS sky130_fd_pr__res_high_po w=1.41 l=2
+xrlb OB lb VSS sky130_fd_pr__res_high_po w=1.41 l=2
 xca0 la SA sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 mf=1 m=1
 xca1 la SA sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 mf=1 m=1
 xcb0 lb SB sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 mf=1 m=1
@@ -31,8 +31,8 @@ xnet SA SB OA OB VSS lpf_int2_net
 .ends lpf_int2
 
 .subckt lpf_int2_net SA SB OA OB VSS
-xrla OA la VSS sky130_fd_pr__res_high_po w=1.41 l=9
-xrlb OB lb VSS sky130_fd_pr__res_high_po w=1.41 l=9
+xrla OA la VSS sky130_fd_pr__res_high_po w=1.41 l=2
+xrlb OB lb VSS sky130_fd_pr__res_high_po w=1.41 l=2
 xca la SA sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 mf=1 m=1
 xcb lb SB sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 mf=1 m=1
 

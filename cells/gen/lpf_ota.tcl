@@ -6,19 +6,19 @@ source [file join [file dirname [info script]] sch.tcl]
 set sizes {
   lpf_ota1 {
     bias {64 1 16} tail {256 1 64} ctail {4 1 1}
-    pair {600 2 60} load {36 6 4} sense 2000 sensecap {30 30}
-    driver {45 1 9} pload {6 1 2}
-    miller {32 32} null 7
+    pair {600 2 60} load {36 6 4} sense 3000 sensecap {30 30} sensesep 25
+    driver {75 1 15} pload {10 1 2}
+    miller {22 22} null 7
     cmsense 1000 cmsensecap {6 6}
-    cmpair {12 3 2} cmload {2 4 1} cmcomp {20 20} cmnull 20
+    cmpair {12 6 2} cmload {2 8 1} cmcomp {24 24} cmnull 20
   }
   lpf_ota2 {
     bias {64 1 16} tail {256 1 64} ctail {4 1 1}
-    pair {600 1.5 60} load {32 4 4} sense 1000 sensecap {26 26}
-    driver {40 1 8} pload {8 1 2}
-    miller {34 34} null 7
+    pair {600 1.5 60} load {32 4 4} sense 1000 sensecap {26 26} sensesep 25
+    driver {55 1 11} pload {11 1 1}
+    miller {22 22} null 7
     cmsense 1000 cmsensecap {6 6}
-    cmpair {12 3 2} cmload {2 4 1} cmcomp {17 17} cmnull 14
+    cmpair {12 6 2} cmload {2 8 1} cmcomp {17 17} cmnull 14
   }
 }
 set cell [file rootname [file tail [lindex $argv 0]]]
@@ -50,10 +50,13 @@ nmos nfet_01v8_lvt ML1 400 0 {*}[size load] {D x1 G cm1 S VSS B VSS}
 nmos nfet_01v8_lvt ML2 600 0 {*}[size load] {D x2 G cm1 S VSS B VSS}
 res RS1 800 -100 0.35 [size sense] {P x1 M cm1 B VSS}
 res RS2 900 -100 0.35 [size sense] {P x2 M cm1 B VSS}
-cap CS1 1000 -100 {*}[size sensecap] {c0 x1 c1 cm1}
-cap CS2 1100 -100 {*}[size sensecap] {c0 x2 c1 cm1}
+res RB1 1000 -250 0.35 [size sensesep] {P x1 M xs1 B VSS}
+res RB2 1100 -250 0.35 [size sensesep] {P x2 M xs2 B VSS}
+cap CS1 1000 -100 {*}[size sensecap] {c0 xs1 c1 cm1}
+cap CS2 1100 -100 {*}[size sensecap] {c0 xs2 c1 cm1}
 note 780 -200 "Loads as far into strong inversion as the pair's vds at ff_hot allows, so their mismatch is divided by the pair's higher gm/Id"
 note 780 -180 "Sense capacitors bypass the load gates. Smaller ones let the first-stage CM loop oscillate at ss_cold"
+note 780 -160 "RB1 and RB2 isolate the sense capacitors from x1 above a few MHz. Tied to x1 directly they set the second pole (OTA1 margin 52 against 71 degrees at ff_hot)"
 
 # output stage
 nmos nfet_01v8_lvt MD1 1300 0 {*}[size driver] {D OUTP G x1 S VSS B VSS}
