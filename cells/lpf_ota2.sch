@@ -73,7 +73,7 @@ C {lab_pin.sym} 1100 -130 0 0 {name=l51 sig_type=std_logic lab=xs2}
 C {lab_pin.sym} 1100 -70 0 0 {name=l52 sig_type=std_logic lab=cm1}
 T {Loads as far into strong inversion as the pair's vds at ff_hot allows, so their mismatch is divided by the pair's higher gm/Id} 780 -200 0 0 0.2 0.2 {}
 T {Sense capacitors bypass the load gates. Smaller ones let the first-stage CM loop oscillate at ss_cold} 780 -180 0 0 0.2 0.2 {}
-T {RB1 and RB2 isolate the sense capacitors from x1 above a few MHz. Tied to x1 directly they set the second pole (OTA1 margin 52 against 71 degrees at ff_hot)} 780 -160 0 0 0.2 0.2 {}
+T {RB1 and RB2 isolate the sense capacitors from x1 above a few MHz. Tied to x1 directly, the capacitors set the second pole (a 1.35 pF Miller trial gave OTA1 52 against 71 degrees at ff_hot)} 780 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 0 0 0 {name=MD1 L=1 W=55 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 0 {name=l53 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1280 0 0 0 {name=l54 sig_type=std_logic lab=x1}
@@ -94,7 +94,8 @@ C {lab_pin.sym} 1520 -430 0 0 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 -370 0 0 {name=l66 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1480 -400 0 0 {name=l67 sig_type=std_logic lab=pcm}
 C {lab_pin.sym} 1520 -400 0 0 {name=l68 sig_type=std_logic lab=VDD}
-T {Shorter than the loads to keep x1 fast, so the mirror ratio moves with the corner (OTA1 14 uA at ss_cold, 46 uA at ff_hot)} 1260 60 0 0 0.2 0.2 {}
+T {Shorter than the loads to keep x1 fast, so the mirror ratio moves with the corner (OTA1 35 uA at ss_cold, 75 uA at ff_hot)} 1260 60 0 0 0.2 0.2 {}
+T {Wide, because their gm against the filter load sets the second pole. They draw most of the supply current} 1260 80 0 0 0.2 0.2 {}
 T {All of the load current comes from the CMFB, so both outputs can be pulled off VDD} 1260 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -250 0 0 {name=CC1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -280 0 0 {name=l69 sig_type=std_logic lab=x1}
@@ -110,6 +111,7 @@ C {sky130_fd_pr/res_high_po.sym} 1800 -100 0 0 {name=RC2 W=0.35 L=7 model=res_hi
 C {lab_pin.sym} 1800 -130 0 0 {name=l76 sig_type=std_logic lab=z2}
 C {lab_pin.sym} 1800 -70 0 0 {name=l77 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1780 -100 0 0 {name=l78 sig_type=std_logic lab=VSS}
+T {About 1 pF each. At 0.8 pF OTA1's margin at ff_hot fell to about 50 degrees} 1680 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 -250 0 0 {name=RM1 W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -280 0 0 {name=l79 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 2000 -220 0 0 {name=l80 sig_type=std_logic lab=vcs}
@@ -154,6 +156,6 @@ C {lab_pin.sym} 2400 -220 0 0 {name=l109 sig_type=std_logic lab=OUTP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -250 0 0 {name=CF2 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2500 -280 0 0 {name=l110 sig_type=std_logic lab=zf}
 C {lab_pin.sym} 2500 -220 0 0 {name=l111 sig_type=std_logic lab=OUTN}
-T {Mirror-loaded pair drives the output loads' gates directly, for gain in the CM loop} 1980 -480 0 0 0.2 0.2 {}
+T {Mirror-loaded pair drives the output loads' gates directly, for gain in the CM loop. Long devices give it about 38 dB at tt} 1980 -480 0 0 0.2 0.2 {}
 T {CF1 and CF2 split its poles and RF moves their zero. zf carries no DM signal, so they load the outputs only as capacitance} 1980 -460 0 0 0.2 0.2 {}
 T {Typed out by cells/gen/lpf_ota.tcl; edit that script, not this file} 0 -700 0 0 0.2 0.2 {}

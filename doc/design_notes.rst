@@ -35,6 +35,57 @@ existed.
 - The tail mirror at W/L = 2 needed 0.25 V of vds. Fix: W/L = 4, which leaves
   0.21 V of tail vds at ss_cold.
 
+OTA bandwidth
+-------------
+
+The figures in this section come from ``stab``, ``func``, ``ota_offset`` and
+``supply``, schematic, and from scratch copies of the stab and ota_offset decks
+with the OTA sizes changed, outside the project. We aimed for 40 MHz of loaded
+GBW in both OTAs at every corner and reached 18.5 MHz (OTA1) and 27.8 MHz
+(OTA2) at ss_cold, 26.2 and 39.2 MHz at tt, and 31.9 and 46.9 MHz at ff_hot,
+against 9.2, 13.0 and 15.8 MHz (OTA1) before. The supply row and the 55 degree
+margin rows set the limit, as the entries below explain.
+
+- Smaller Miller capacitors alone raised the GBW but not the loop's crossing.
+  With 0.5 pF at tt the GBW read 47 MHz, the loop crossed at 13 MHz and the
+  margin was 14 degrees. Cause: the first-stage sense capacitors (1.8 pF in
+  OTA1) load x1 for DM signals, because cm1 is a DM ground, so the second pole
+  fell as the Miller capacitor shrank. Fix: a 26 kOhm resistor in series with
+  each sense capacitor. The first-stage CM loop, which crosses below a few MHz,
+  still sees the capacitor, while x1 sees the resistor at the DM crossing. In a
+  trial with 1.35 pF of Miller capacitance OTA1's margin at ff_hot rose from 52
+  to 71 degrees.
+- Smaller sense capacitors tied to x1 were tried first. At 0.2 to 0.65 pF the
+  output CM loop showed peaking from the first-stage CM loop at ss_cold, and
+  stab printed CM margins from -171 to 20 degrees. Some of these come from a
+  crossing phase above zero, which stab takes one turn down, so they read
+  worse than the loop is. Loads of half the area,
+  which need less bypass, raised OTA1's input offset sigma from 0.60 to
+  0.74 mV against the 0.75 mV limit. Both were dropped, and the loads kept their
+  area.
+- The 2.6 and 2.4 kOhm lead resistors put a pole near 10 MHz in each feedback
+  factor, together with the summing node's capacitance (about 14 pF in OTA1
+  by our estimate from the loop phase, of which the input pair is 2.7 pF). Fix: 740 Ohm in both integrators,
+  near 1 / (2 pi GBW C) for the new GBW. The worst response error fell from
+  0.324 to 0.125 dB.
+- The budget went to the drivers, whose gm against the filter load sets the
+  second pole. Doubling them gave 4 to 7 degrees of margin at the same GBW.
+  The supply current is 288 uA at tt against 216 uA before.
+- Longer input pairs at the same area (L of 2.4 to 5 um) gained 1.8 to 4.9 dB of
+  OTA1's A0 at ff_hot, but lost up to a third of the GBW and up to 10 degrees
+  of margin. At L = 2.4 um the CM loop of OTA1 peaked by 11 dB near 300 kHz at
+  ss_cold, and stab printed a CM margin of -5 degrees. The pair was kept at
+  L = 2 um, so OTA1's A0 at ff_hot in the 400 kHz range is 57.9 dB against the
+  60 dB aim. At ff_hot the pair has 0.21 V of vds and its gds is about three
+  quarters of the first stage's conductance.
+- Output loads of twice the width raised the CMFB loop gain at tt by about
+  3 dB but dropped it to 28.8 dB at ff_hot. We did not trace the cause, and the
+  loads keep their width. Instead the error amplifier's pair and loads are
+  twice as long, for about 38 dB of gain at tt against 36 dB before (2.4 to
+  2.9 dB more CMFB loop gain). Most of the rest of the rise comes from the
+  drivers' current in the output loads. The worst CMFB loop gain is now
+  47.5 dB (OTA2, ff_hot) against 37.9 dB.
+
 Composite resistor
 ------------------
 

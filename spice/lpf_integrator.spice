@@ -7,9 +7,10 @@ xnet SA SB OA OB VSS lpf_int1_net
 * The feedback network is a subcircuit of its own, so the stability bench can
 * break the loop between the OTA and its load and reuse the same network.
 .subckt lpf_int1_net SA SB OA OB VSS
-* The lead resistors (about 2.6 kOhm here and 2.4 kOhm in integrator 2) are set
-* by the 400 kHz range's gain at 4 f0. Both sit near 1 / (2 pi GBW C) for the
-* GBW that the stability testbench reads under load.
+* The lead resistors (about 740 Ohm in both integrators) sit near
+* 1 / (2 pi GBW C) for the GBW that the stability testbench reads under load at
+* tt. Longer ones would lift the 400 kHz range's gain at 4 f0 a little more, but
+* they put a pole in the feedback factor and cost both OTAs' margin.
 xrla OA la VSS sky130_fd_pr__res_high_po w=1.41 l=2
 xrlb OB lb VSS sky130_fd_pr__res_high_po w=1.41 l=2
 xca0 la SA sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 mf=1 m=1

@@ -56,14 +56,15 @@ cap CS1 1000 -100 {*}[size sensecap] {c0 xs1 c1 cm1}
 cap CS2 1100 -100 {*}[size sensecap] {c0 xs2 c1 cm1}
 note 780 -200 "Loads as far into strong inversion as the pair's vds at ff_hot allows, so their mismatch is divided by the pair's higher gm/Id"
 note 780 -180 "Sense capacitors bypass the load gates. Smaller ones let the first-stage CM loop oscillate at ss_cold"
-note 780 -160 "RB1 and RB2 isolate the sense capacitors from x1 above a few MHz. Tied to x1 directly they set the second pole (OTA1 margin 52 against 71 degrees at ff_hot)"
+note 780 -160 "RB1 and RB2 isolate the sense capacitors from x1 above a few MHz. Tied to x1 directly, the capacitors set the second pole (a 1.35 pF Miller trial gave OTA1 52 against 71 degrees at ff_hot)"
 
 # output stage
 nmos nfet_01v8_lvt MD1 1300 0 {*}[size driver] {D OUTP G x1 S VSS B VSS}
 nmos nfet_01v8_lvt MD2 1500 0 {*}[size driver] {D OUTN G x2 S VSS B VSS}
 pmos pfet_01v8_lvt MP1 1300 -400 {*}[size pload] {S VDD D OUTP G pcm B VDD}
 pmos pfet_01v8_lvt MP2 1500 -400 {*}[size pload] {S VDD D OUTN G pcm B VDD}
-note 1260 60 "Shorter than the loads to keep x1 fast, so the mirror ratio moves with the corner (OTA1 14 uA at ss_cold, 46 uA at ff_hot)"
+note 1260 60 "Shorter than the loads to keep x1 fast, so the mirror ratio moves with the corner (OTA1 35 uA at ss_cold, 75 uA at ff_hot)"
+note 1260 80 "Wide, because their gm against the filter load sets the second pole. They draw most of the supply current"
 note 1260 -480 "All of the load current comes from the CMFB, so both outputs can be pulled off VDD"
 
 # Miller compensation
@@ -71,6 +72,7 @@ cap CC1 1700 -250 {*}[size miller] {c0 x1 c1 z1}
 cap CC2 1800 -250 {*}[size miller] {c0 x2 c1 z2}
 res RC1 1700 -100 0.35 [size null] {P z1 M OUTP B VSS}
 res RC2 1800 -100 0.35 [size null] {P z2 M OUTN B VSS}
+note 1680 -330 "About 1 pF each. At 0.8 pF OTA1's margin at ff_hot fell to about 50 degrees"
 
 # CMFB sense
 res RM1 2000 -250 0.35 [size cmsense] {P OUTP M vcs B VSS}
@@ -86,7 +88,7 @@ nmos nfet_01v8_lvt MN4 2200 100 {*}[size cmload] {D pcm G n3 S VSS B VSS}
 res RF 2400 -100 0.35 [size cmnull] {P pcm M zf B VSS}
 cap CF1 2400 -250 {*}[size cmcomp] {c0 zf c1 OUTP}
 cap CF2 2500 -250 {*}[size cmcomp] {c0 zf c1 OUTN}
-note 1980 -480 "Mirror-loaded pair drives the output loads' gates directly, for gain in the CM loop"
+note 1980 -480 "Mirror-loaded pair drives the output loads' gates directly, for gain in the CM loop. Long devices give it about 38 dB at tt"
 note 1980 -460 "CF1 and CF2 split its poles and RF moves their zero. zf carries no DM signal, so they load the outputs only as capacitance"
 
 save [lindex $argv 0]
