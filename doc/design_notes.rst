@@ -1,11 +1,13 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and
-the fix now in the design. Every figure comes from the schematic, from
-``signoff sim signoff/lpf.toml BENCH --corner C`` of the project's testbenches
-(func, thd, stab, offset, start, rmos, vc2_op, ota_op) at tt unless a corner is
-named, or from scratch decks outside the project where an entry says so.
+Each entry is a failure met while the filter was built, with its cause and
+the fix now in the design. Unless a section or an entry names another run, the
+figures come from ``signoff sim signoff/lpf.toml BENCH --corner C`` of the
+project's testbenches at tt, or at the corner named. Runs made before lpf_rmos
+was drawn simulate its schematic, and later runs its extracted layout, with
+every other cell as a schematic. Scratch decks outside the project are named
+as such.
 
 OTA
 ---
@@ -39,7 +41,7 @@ OTA bandwidth
 -------------
 
 The figures in this section come from ``stab``, ``func``, ``ota_offset`` and
-``supply``, schematic, and from scratch copies of the stab and ota_offset decks
+``supply`` with the extracted lpf_rmos and schematic OTAs, and from scratch copies of the stab and ota_offset decks
 with the OTA sizes changed, outside the project. We aimed for 40 MHz of loaded
 GBW in both OTAs at every corner and reached 18.5 MHz (OTA1) and 27.8 MHz
 (OTA2) at ss_cold, 26.2 and 39.2 MHz at tt, and 31.9 and 46.9 MHz at ff_hot,
@@ -65,9 +67,10 @@ margin rows set the limit, as the entries below explain.
   area.
 - The 2.6 and 2.4 kOhm lead resistors put a pole near 10 MHz in each feedback
   factor, together with the summing node's capacitance (about 14 pF in OTA1
-  by our estimate from the loop phase, of which the input pair is 2.7 pF). Fix: 740 Ohm in both integrators,
-  near 1 / (2 pi GBW C) for the new GBW. The worst response error fell from
-  0.324 to 0.125 dB.
+  by our estimate from the loop phase, of which the input pair is 2.7 pF).
+  Fix: 740 Ohm in both integrators, near 1 / (2 pi GBW C) for the new GBW. The
+  worst response error fell from 0.324 dB (ss_cold) to 0.107 dB (ff_hot) in
+  ``signoff run signoff/lpf.toml``.
 - The budget went to the drivers, whose gm against the filter load sets the
   second pole. Doubling them gave 4 to 7 degrees of margin at the same GBW.
   The supply current is 288 uA at tt against 216 uA before.
@@ -119,8 +122,14 @@ Stability bench
 ---------------
 
 - Output over input of the loaded OTA gave a wrong GBW above 100 MHz, where the
-  load current through the output impedance dominates. Fix: the GBW is read at
-  the loop's unity-gain crossing.
+  load current through the output impedance dominates. The loop's unity-gain
+  crossing, used next, read 5.2 to 10.6 MHz at tt, because the feedback factor
+  at the summing node is well below one. The unity crossing of the loaded gain
+  was no better, since the feedforward through the Miller capacitor flattens
+  the gain near unity (it dipped to 0.03 dB at 11 MHz and rose again). Fix: the
+  GBW is the magnitude of the loaded gain at 1 MHz times 1 MHz, on its 20 dB a
+  decade slope (13.0 and 17.0 MHz at tt for the OTAs of that time), and the
+  loop's crossing is printed apart.
 - A Tian CM injection at the OTA's pins measured only the outer CM loop (about
   -40 dB), because the CMFB loop closes inside lpf_ota. Fix: the CM loop gain is
   taken from the response of the CMFB sense node to VCM, T / (1 + T). In a
@@ -257,21 +266,93 @@ Filter response
   network rather than a two-terminal resistor. At DC a differential voltage on
   integrator 2's summing node drives current through R12's M2 branches, and
   one sample showed 2.8 mV across R12. The OTA offsets then reach the output
-  with a gain near ten, not the 3.2 of the offset budget. Not fixed yet.
+  with a gain near ten, not the 3.2 of the offset budget. Fix: the loop is
+  damped at integrator 2, as the next section describes.
 - At ff_hot OTA1's outputs settle 21 mV above VCM, because the CMFB loop gain
   is only about 23 dB. The start testbench treats an output more than 20 mV
-  from VCM as a failed start, so the startup row is unmet there.
+  from VCM as a failed start, so the startup row was unmet there. Fix: gain
+  in the CMFB error amplifier, as the next section describes.
+
+Loop damped at integrator 2
+---------------------------
+
+The first cut damped the loop at integrator 1. We moved Rq around integrator 2
+(C1 = 10 pF and C2 = 5 pF per side), split the OTA into lpf_ota1 and lpf_ota2,
+and sized them again. Unless an entry names another run, the figures come from
+``signoff run signoff/lpf.toml`` with the extracted lpf_rmos and schematic
+OTAs.
+
+- The first cut lost 0.96 dB at f0/10 in the 400 kHz range at ff_hot, while
+  48 dB of loaded OTA gain would explain about 0.1 dB. We ran today's stab and
+  func testbenches at ff_hot on the first-cut OTAs with only the loop changed
+  (the project as it stood when Rq moved, schematic lpf_rmos). OTA1's DC gain
+  under its own load was 32.3 to 33.5 dB in the 400 kHz range and 40.4 to
+  41.1 dB in the 100 kHz range, OTA2's 29.3 to 30.8 dB and 38.7 to 39.7 dB.
+  The CMFB loop gains were 2.9 to 10.5 dB, and the OTA outputs sat 14 to 22 mV
+  above VCM. The gain at f0/10 was -1.84 dB (400 kHz) and -0.71 dB
+  (100 kHz). Cause: the loaded gain was about 15 dB below the figure that the
+  budget assumed. The first stage's output conductance is the pair's gds at
+  L = 0.5 um with the 1 MOhm sense, and the fix below changed both, so the
+  share of each was not measured. With the first cut's damping, r / A2 with A2 near 30 dB and the
+  0.36 % source error give 0.79 dB of the 0.96 dB. Fix: lpf_ota1's pair at
+  L = 2 um and lpf_ota2's at 1.5 um, first-stage loads at L = 6 and 4 um in
+  strong inversion, and a 3 MOhm sense in lpf_ota1. OTA1's loaded gain is now
+  57.9 to 63.8 dB at ff_hot, and the gain at f0/10 in the 400 kHz range is
+  -0.107 dB there. Of this, 2 r / A1 gives 0.064 dB and the source 0.031 dB.
+- With integrator 1 lossless, the output offset comes from OTA1 alone.
+  ``signoff sim signoff/lpf.toml ota_offset --corner tt --samples 30`` gives an
+  input offset sigma of 0.586 mV for lpf_ota1 (0.568 mV for lpf_ota2), with
+  its pair at 600 x 2 um per device. The filter's output offset sigma is
+  2.67 mV in both ranges (offset, 30 samples at tt), against 21.1 mV with the
+  first cut. That is below the 2 r s1 of 3.4 mV for r = 2.9 (r at the tuned
+  VC1 was not measured). We kept r, since the offset meets the 4.5 mV design
+  target with margin, and fewer M2 units were not tried.
+- The first cut's CMFB amplifier was a diode-loaded pair mirrored into the
+  output loads, with 3 to 10 dB of loop gain at ff_hot. Fix: a mirror-loaded
+  pair drives the loads' gates, with CF1, CF2 and RF for its poles. The CMFB
+  loop gain is now 47.5 dB or more at every corner and crossing, and the
+  outputs sit within 4.1 mV of VCM. The startup row is met at ff_hot (every
+  case ends within 20 mV of VCM, 22.4 us worst at ss_cold).
+- The filter tunes to VC1 = 1.128 V (100 kHz) and 1.138 V (400 kHz) at tt,
+  and the lone composite reaches its 225 kOhm and 56.3 kOhm at 1.123 V
+  (``rmos`` at tt). The first cut's gap of 0.1 V came from lpf_bias (see Bias
+  chain and replica). What remains is the loop's own shift of f0. Across the
+  locked corners and the crossings the tuned VC1 lies between 1.011 V (ff_hot,
+  100 kHz range) and 1.325 V (ss_cold, 400 kHz range), so at least 111 mV of
+  the 0.9 to 1.7 V range is left at either end, and no tuning range is lost.
 
 Run time
 --------
 
-The whole ``signoff run signoff/lpf.toml`` took 34 min 54 s of wall time and
-237 CPU minutes on 8 cores. Single testbenches at tt, each from one
-``signoff sim signoff/lpf.toml BENCH --corner tt`` with the 1 x 10 um composite
-unit: tune 48 s, func 3 min 9 s, thd 5 min 33 s, stab 1 min 26 s, start about
-5 min, supply 30 s. The composites hold 300 transistor units each, which sets
-most of this time. thd, func and start exceed the 2 minutes a testbench should
-take at one corner, and the whole run exceeds the 30-minute aim.
+The whole ``signoff run signoff/lpf.toml`` on 8 cores, with the two passives
+crossings held as corners and the planted OTA fault, took 3 min 35 s of wall
+time and 20.6 CPU minutes. ``signoff run signoff/lpf_rmos.toml`` took 12 s.
+Before the parallel units of lpf_rmos were merged, the whole run on the locked
+corners alone took 34 min 54 s and 237 CPU minutes. The testbenches at tt, all
+eight started together, each from ``signoff sim signoff/lpf.toml BENCH
+--corner tt -j1`` (offset and hd2 with two samples):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Time
+   * - start (seven cases)
+     - 45 s
+   * - stab
+     - 33 s
+   * - func
+     - 29 s
+   * - hd2
+     - 15 s a sample
+   * - thd
+     - 13 s
+   * - supply
+     - 12 s
+   * - tune
+     - 10 s
+   * - offset
+     - 5 s a sample
 
 Layout
 ------

@@ -190,7 +190,8 @@ faults (D1 to D4). No limit was eased.
      - The loss is accounted for (DC transfer of the core, each OTA's gain
        under its own load, the common mode of every node) and fixed at its
        cause before OTA1 is sized.
-     - The account in ``doc/design_notes.rst``; ``func`` at every corner
+     - The account in the design notes (section Loop damped at integrator 2),
+       from ``stab`` and ``func`` at ff_hot; ``func`` at every corner
    * - D3
      - Mismatch in the 50 nA replica chain. Mirror devices of 0.5 to 2 um2
        give a sigma of ln I near 0.3, so M2's overdrive moves about 11 mV per

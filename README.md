@@ -38,7 +38,7 @@ input offset, with r about 2.9).
 | lpf_vc2 | xschem leaf, hand-written | Replica bias for VC2 with its buffer |
 | lpf_ota1, lpf_ota2 | xschem leaves, typed out by `cells/gen/lpf_ota.tcl` | Two-stage Miller OTAs with CMFB on the output stage, OTA1 sized for offset and gain, OTA2 for bandwidth |
 | lpf_bias | xschem leaf, typed out by `cells/gen/lpf_bias.tcl` | Mirrors from IBIAS to both OTAs and the replica |
-| lpf_integrator | SPICE | `lpf_int1` (10 pF per side) and `lpf_int2` (5 pF per side): OTA, MIM capacitors, phase-lead resistors, wire loads |
+| lpf_integrator | SPICE | `lpf_int1` (10 pF per side) and `lpf_int2` (5 pF per side): OTA, MIM capacitors, phase-lead resistors, estimated wire loads of the OTA nodes |
 | lpf_core | SPICE | Two integrators, four composites, replica and bias |
 | lpf | SPICE top | lpf_core and the RANGE decode in sky130_fd_sc_hd cells |
 
@@ -61,35 +61,47 @@ through 500 Ohm, so the gain includes an error of Rs / Rin (0.09 % in the
 
 ## Results
 
-All figures come from one `signoff run signoff/lpf.toml` on the schematic
-(xschem leaves netlisted, SPICE above them, kit models), with the corners tt,
-ss_cold (ss, 1.1 V, 0 C, res and cap high, VDDIO 1.62 V) and ff_hot (ff, 1.3 V,
-70 C, res and cap low, VDDIO 1.98 V). Mismatch rows use 30 fixed-seed samples at
-tt. The verdict of that run was SIGNOFF FAIL before the unmet rows below were
-listed in `signoff/pending`; nothing here is signed off.
+All figures come from one `signoff run signoff/lpf.toml` with the extracted
+lpf_rmos (its parallel units merged by `make extracted`) and the schematics of
+lpf_ota1, lpf_ota2, lpf_vc2 and lpf_bias. The corners are the locked tt,
+ss_cold (ss, 1.1 V, 0 C, res and cap high, VDDIO 1.62 V) and ff_hot (ff,
+1.3 V, 70 C, res and cap low, VDDIO 1.98 V), and two crossings that the
+project holds as corners of its own, ss_cold_passives_low (ss, 1.1 V, 0 C,
+res and cap low) and ff_hot_passives_high (ff, 1.3 V, 70 C, res and cap high),
+in the columns marked "low" and "high". Mismatch rows use 30 fixed-seed
+samples at tt. The verdict was SIGNOFF OPEN: every transistor row is met, and
+the model and logic rows are listed in `signoff/pending`. Nothing here is
+signed off.
 
-| Row | Limit | tt | ss_cold | ff_hot | Testbench | Status |
-|---|---|---|---|---|---|---|
-| function_tt | 0.5 dB max | 0.36 dB | | | func | met |
-| function | 0.5 dB max | 0.36 dB | 0.52 dB | 2.01 dB | func | unmet, pending |
-| tune_100k | 2 % max | 0.001 % | 0.001 % | 0.001 % | tune | met |
-| tune_400k | 2 % max | 0.003 % | 0.002 % | 0.001 % | tune | met |
-| thd_100k | -45 dB max | -74.8 dB | -81.5 dB | -70.4 dB | thd | met |
-| thd_100k_stretch | -55 dB max | -74.8 dB | -81.5 dB | -70.4 dB | thd | met (stretch) |
-| thd_400k_stretch | -55 dB max | -70.6 dB | -71.6 dB | -65.1 dB | thd | met (stretch) |
-| hd2_mismatch | -50 dBc max, every sample | -65.6 dBc worst | | | hd2 | met |
-| offset_100k | 6 mV sigma max | 21.1 mV | | | offset | unmet, pending |
-| offset_400k | 6 mV sigma max | 20.9 mV | | | offset | unmet, pending |
-| pm_ota | 55 deg min | worst of all corners 60.7 deg | | | stab | met |
-| pm_cmfb | 55 deg min | worst of all corners 67.1 deg | | | stab | met |
-| startup | 100 us max | 10.7 us | 10.6 us | outputs end 21 mV above VCM | start | unmet at ff_hot, pending |
-| supply_current | 300 uA max | 197.8 uA | | | supply | met |
-| model_f3db | 3 % max | | | | model | not built, pending |
-| logic and flow rows | | | | | logic, flow | not built, pending |
+| Row | Limit | tt | ss_cold | ff_hot | low | high | Testbench |
+|---|---|---|---|---|---|---|---|
+| function_tt | 0.5 dB max | 0.081 dB | | | | | func |
+| function | 0.5 dB max | 0.081 dB | 0.085 dB | 0.107 dB | 0.085 dB | 0.124 dB | func |
+| tune_100k | 2 % max | 0.025 % | 0.010 % | 0.009 % | 0.006 % | 0.010 % | tune |
+| tune_400k | 2 % max | 0.010 % | 0.009 % | 0.097 % | 0.005 % | 0.001 % | tune |
+| thd_100k, thd_100k_stretch | -45 dB, stretch -55 dB max | -64.0 dB | -71.1 dB | -68.4 dB | -59.6 dB | -75.7 dB | thd |
+| thd_400k_stretch | -55 dB max | -62.0 dB | -68.1 dB | -64.9 dB | -60.3 dB | -72.2 dB | thd |
+| hd2_mismatch | -50 dBc max, every sample | -74.6 dBc worst | | | | | hd2 |
+| offset_100k | 6 mV sigma max | 2.67 mV | | | | | offset |
+| offset_400k | 6 mV sigma max | 2.67 mV | | | | | offset |
+| pm_ota | 55 deg min | 64.9 deg | 66.9 deg | 59.9 deg | 60.9 deg | 58.1 deg | stab |
+| pm_cmfb | 55 deg min | 79.8 deg | 80.1 deg | 78.1 deg | 76.9 deg | 80.5 deg | stab |
+| startup | 100 us max | 16.0 us | 22.4 us | 11.7 us | 15.2 us | 18.6 us | start |
+| supply_current | 300 uA max | 288.2 uA | | | | | supply |
+| model_f3db | 3 % max | | | | | | not built, pending |
+| logic and flow rows | | | | | | | not built, pending |
 
-The tuned VC1 from the same run is 1.217 V and 1.299 V (100 kHz and 400 kHz
-ranges) at tt, 1.316 V and 1.418 V at ss_cold, and 1.156 V and 1.375 V at
-ff_hot. The pm rows hold over both ranges and VC1 = 0.9, 1.3 and 1.7 V.
+The tuned VC1 from the same run is 1.128 V and 1.138 V (100 kHz and 400 kHz
+ranges) at tt, 1.283 V and 1.325 V at ss_cold, 1.011 V and 1.014 V at ff_hot,
+1.092 V and 1.096 V low and 1.251 V and 1.299 V high. The pm rows hold over
+both ranges and VC1 = 0.9, 1.3 and 1.7 V. The same run's stab prints a loaded
+GBW of 18.5 to 32.1 MHz for lpf_ota1 and 27.8 to 47.2 MHz for lpf_ota2 at the
+locked corners, short of the plan's 40 MHz (listed in `signoff/pending`).
+
+`signoff run signoff/lpf_rmos.toml` passes DRC, LVS and extraction of the drawn
+lpf_rmos and catches its planted layout fault. Its scaling row is open with a
+'tool:' reason, and `make scaling` stands in (0.126 %, 0.149 % and 0.103 % at
+tt, ss_cold and ff_hot against 2 %, extracted).
 
 ## Tools and commands
 
@@ -100,7 +112,7 @@ means that every failure is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the xschem leaves into `build/xschem` and draws lpf_rmos into `build/layout` |
+| `make` | Netlists the xschem leaves into `build/xschem`, draws lpf_rmos into `build/layout` and extracts it into `build/extracted` |
 | `make sim` | The main job: the `func` testbench at tt, printing the gain at f0/10, f0 and 4 f0 in both ranges |
 | `make test` | The tcltest suite, `make scaling`, then `signoff run` on each configuration in `signoff/` |
 | `make scaling` | The scaling row of lpf_rmos on its extracted layout at tt, ss_cold and ff_hot, with plain ngspice (signoff can't run that deck, see `signoff/pending`) |
