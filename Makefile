@@ -31,8 +31,8 @@ build/layout/lpf_rmos.gds: layout/lpf_rmos.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
 	@test -s $@ || { echo "magic wrote no layout for $<"; exit 1; }
 
-# The filter's testbenches simulate this netlist of lpf_rmos, with its coupling
-# capacitors under 1 fF moved to ground.
+# The filter's testbenches simulate this netlist of lpf_rmos, with its parallel
+# units merged and its coupling capacitors under 1 fF moved to ground.
 extracted: build/extracted/lpf_rmos_lumped.spice
 
 build/extracted/lpf_rmos_lumped.spice: build/layout/lpf_rmos.gds layout/lump.tcl $(NETLISTS)
