@@ -136,8 +136,8 @@ foreach range 100k 400k
       * GBW UNDER LOAD
       * The series source leaves the network on the OTA's output, so output over
       * input pins is its open-loop gain under load. At 1 MHz that gain falls at
-      * 20 dB a decade (dominant pole near 10 kHz, second pole above 20 MHz), so
-      * its magnitude in MHz is the GBW. Its unity crossing is not used: the
+      * 20 dB a decade (dominant pole well below 1 MHz, second pole above the
+      * GBW), so its magnitude in MHz is the GBW. Its unity crossing is not used: the
       * feedforward through the Miller capacitor flattens the gain near unity.
       let aol_db = db(va / (v(xdut.s{$ota}b) - v(xdut.s{$ota}a)))
       meas ac aol_1meg_db find aol_db at = 1e6

@@ -88,9 +88,8 @@ proc ::lpf::bench::fixture {top range vc1 sourceP sourceN {nodesets 1}} {
 # Secant steps on the gain at f0 against the gain at f0/100, in dB and offset
 # by 3 dB, from two fixed starting values, and Illinois steps once two values
 # bracket the root. The gain flattens at high VC1, where plain secant steps
-# crawl (8 steps left ff_cold 4.8 % off in the 100 kHz range). The search stops once a step is
-# below the resolution, or after the step count, and the final sweep is
-# measured by lpf::measure. A bench that goes on at the tuned VC1 passes its
+# crawl. The search stops once a step is below the resolution, or after the
+# step count, and the final sweep is measured by lpf::measure. A bench that goes on at the tuned VC1 passes its
 # own sources (each with an AC part, or fed by an AC source), its extra
 # element lines and the control lines to run next, so that the search and its
 # run share one ngspice session.
@@ -116,12 +115,24 @@ proc ::lpf::bench::tune {dir range args} {
     set deck "* [dict get $options -title]\n[::lpf::spice::header]"
     append deck [fixture [dict get $options -top] $range [lindex $vc1Start 0] $sourceP $sourceN] \n
     append deck [dict get $options -extra] \n
-    set map [list @LOW@ $vc1Low @HIGH@ $vc1High @FIRST@ [lindex $vc1Start 0] @SECOND@ [lindex $vc1Start 1] \
+    # gain at f0 over the gain at f0/100, offset by 3 dB, at the VC1 in VALUE
+    set gain [string map [list @START@ [expr {$f0 / 100.0}] @F0@ $f0] {
+alter vvc1 dc = $&@VALUE@
+ac lin 3 @START@ @F0@
+let gain = mag(v(outp) - v(outn))
+let @TARGET@ = db(gain[2] / gain[0]) + 3
+destroy}]
+    set map [list @GAIN_A@ [string map {@VALUE@ va @TARGET@ ga} $gain] \
+                 @GAIN_B@ [string map {@VALUE@ vb @TARGET@ gb} $gain] \
+                 @GAIN_N@ [string map {@VALUE@ vn @TARGET@ gn} $gain] \
+                 @LOW@ $vc1Low @HIGH@ $vc1High @FIRST@ [lindex $vc1Start 0] @SECOND@ [lindex $vc1Start 1] \
                  @RESOLUTION@ $resolution @STEPS@ $steps @F0@ $f0 @START@ [expr {$f0 / 100.0}] \
                  @STOP@ [expr {$f0 * 2.0}] @SWEEP@ $sweep @AFTER@ [dict get $options -after]]
     append deck [string map $map {
 .control
 set num_threads=1
+* Every vector is made here first, because one made after an ac run goes
+* with its plot at destroy.
 let count = 0
 let step = 1
 let ga = 0
@@ -136,16 +147,8 @@ let bracketed = 0
 let kept = 0
 let va = @FIRST@
 let vb = @SECOND@
-alter vvc1 dc = $&va
-ac lin 3 @START@ @F0@
-let gain = mag(v(outp) - v(outn))
-let ga = db(gain[2] / gain[0]) + 3
-destroy
-alter vvc1 dc = $&vb
-ac lin 3 @START@ @F0@
-let gain = mag(v(outp) - v(outn))
-let gb = db(gain[2] / gain[0]) + 3
-destroy
+@GAIN_A@
+@GAIN_B@
 if ga * gb < 0
   let bracketed = 1
   let vl = va
@@ -172,11 +175,7 @@ while count < @STEPS@
     let vn = @HIGH@
   end
   let step = vn - vb
-  alter vvc1 dc = $&vn
-  ac lin 3 @START@ @F0@
-  let gain = mag(v(outp) - v(outn))
-  let gn = db(gain[2] / gain[0]) + 3
-  destroy
+@GAIN_N@
   let count = count + 1
   * Illinois step: an end kept twice has its gain halved, so both ends move
   if bracketed
