@@ -50,10 +50,10 @@ margin rows set the limit, as the entries below explain.
 
 - Before this work, ``make crossings`` gave a DM margin of 53.3 degrees at
   ss_cold_passives_low and 51.2 degrees at ff_hot_passives_high, against
-  55 degrees, with 2.1 and 2.3 pF Miller capacitors. Cause: the low loaded
-  GBW and the lead resistors' pole, which the entries below deal with. After
-  them the same target gave 60.9 and 58.1 degrees, and both crossings became
-  corners of ``signoff/lpf.toml``.
+  55 degrees, with 2.1 and 2.3 pF Miller capacitors. We did not trace that
+  loss apart from the OTA work below. Fix: the sizes below, after which the
+  same target gave 60.9 and 58.1 degrees, and both crossings became corners
+  of ``signoff/lpf.toml``.
 - Smaller Miller capacitors alone raised the GBW but not the loop's crossing.
   With 0.5 pF at tt the GBW read 47 MHz, the loop crossed at 13 MHz and the
   margin was 14 degrees. Cause: the first-stage sense capacitors (1.8 pF in
