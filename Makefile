@@ -4,7 +4,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CORNERS = tt ss_cold ff_hot
 CONFIG = signoff/lpf.toml
 
-.PHONY: all netlists layout extracted scaling sim test unit signoff fit op crossings clean
+.PHONY: all netlists layout extracted scaling sim test unit signoff fit op crossings datasheet clean
 
 all: netlists layout extracted
 
@@ -70,3 +70,10 @@ CROSSINGS = ss_hot,ff_hot_low,ff_cold,ss_cold_passives_low,ff_hot_passives_high
 crossings: netlists extracted
 	signoff sim signoff/crossings/lpf_crossings.toml tune stab start thd \
 		--corner $(CROSSINGS) --out build/signoff/crossings
+
+# Datasheet runs and plots, outside CI (matplotlib for the plots)
+DATASHEET = build/signoff/datasheet
+datasheet: netlists extracted
+	signoff sim $(CONFIG) response noise --corner tt,ss_cold,ff_hot -j3 --out $(DATASHEET)
+	python3 doc/plots/datasheet.py $(DATASHEET) doc/figures
+	klayout -zz -r doc/plots/layout.py -rd gds=build/layout/lpf_rmos.gds -rd png=doc/figures/lpf_rmos_layout.png
