@@ -28,21 +28,30 @@ module lpf_ctrl (
     end
 
     // RANGE SYNCHRONISER
-    logic range_meta, range_sync;
+    // A level is selected only once two synchronised samples agree. A RANGE
+    // pulse shorter than a clock period is seen by one edge at most, so it
+    // never reaches the switches.
+    logic range_meta, range_sync, range_last, range_select;
 
     always_ff @(posedge clk or negedge reset_sync) begin
         if (!reset_sync) begin
-            range_meta <= 1'b0;
-            range_sync <= 1'b0;
+            range_meta   <= 1'b0;
+            range_sync   <= 1'b0;
+            range_last   <= 1'b0;
+            range_select <= 1'b0;
         end else begin
             range_meta <= range_in;
             range_sync <= range_meta;
+            range_last <= range_sync;
+            if (range_sync == range_last) begin
+                range_select <= range_last;
+            end
         end
     end
 
     // The switches follow the last flop, so they move on the edge where READY falls.
-    assign sel_hi = range_sync;
-    assign sel_lo = ~range_sync;
+    assign sel_hi = range_select;
+    assign sel_lo = ~range_select;
 
     // SETTLING COUNT
     // A range change during the count after reset keeps the longer of the two waits.
@@ -50,8 +59,8 @@ module lpf_ctrl (
     logic [WIDTH-1:0] settle;
     logic             change;
 
-    assign change = range_meta != range_sync;
-    assign settle = range_meta ? WIDTH'(HIGH_COUNT - 1) : WIDTH'(LOW_COUNT - 1);
+    assign change = (range_sync == range_last) && (range_last != range_select);
+    assign settle = range_last ? WIDTH'(HIGH_COUNT - 1) : WIDTH'(LOW_COUNT - 1);
 
     always_ff @(posedge clk or negedge reset_sync) begin
         if (!reset_sync) begin
