@@ -191,7 +191,10 @@ module lpf_ctrl_tb #(
         end
     end
 
+    int sel_moves = 0;
+
     always @(sel_lo or sel_hi) begin
+        sel_moves++;
         if (started && rst_n === 1'b1 && $realtime != edge_time)
             fail("SEL moved between clock edges");
     end
@@ -243,20 +246,20 @@ module lpf_ctrl_tb #(
 
     // A RANGE pulse of WIDTH periods, centred on a clock edge.
     task automatic pulse(input real width);
-        logic held;
+        int moves;
         tick();
-        held = sel_hi;
+        moves = sel_moves;
         #(period_ns * (1.0 - width / 2.0) - 0.002);
         range_in = ~range_in;
         #(period_ns * width);
         range_in = ~range_in;
         repeat (8) begin
             tick();
-            check(sel_hi === held,
-                  $sformatf("SEL followed a RANGE pulse of %.2f clock periods", width));
             check(ready === 1'b1,
                   $sformatf("READY fell after a RANGE pulse of %.2f clock periods", width));
         end
+        check(sel_moves == moves,
+              $sformatf("SEL followed a RANGE pulse of %.2f clock periods", width));
     endtask
 
     task automatic power_up(input logic core_first, input logic level);
