@@ -9,9 +9,12 @@ set dir $::env(SIGNOFF_DIR)
 set rtl [file join $root rtl lpf_ctrl.sv]
 set model [file join $root model lpf_model.sv]
 
-# CLK period in ns and model time step in s for each run. Every wait at 1 MHz
-# is 20 times longer than at 20 MHz, so the model takes a coarser step there.
-set runs {50 10e-9 1000 50e-9}
+# CLK period in ns and model time step in s for each run. The model costs
+# about a millisecond of CPU time per step, so the step is as coarse as each
+# run allows: 50 ns keeps the 400 kHz corner's frequency warping near 0.1 %,
+# and at 1 MHz, where every wait is 20 times longer, 250 ns (about 3 %) is
+# ample for the settling checks.
+set runs {50 50e-9 1000 250e-9}
 
 # BUILD
 foreach {period step} $runs {

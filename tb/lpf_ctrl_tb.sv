@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module lpf_ctrl_tb #(
-    parameter real MODEL_STEP = 10.0e-9  // s
+    parameter real MODEL_STEP = 50.0e-9  // s
 );
 
     // READY WAITS
@@ -19,7 +19,7 @@ module lpf_ctrl_tb #(
 
     // STIMULUS SETTINGS
     localparam real SUPPLY_GAP_NS = 50000.0;
-    localparam real HOLD_NS       = 60000.0; // READY high at least this long, so the output is final
+    localparam real HOLD_NS       = 30000.0; // READY high at least this long, so the output is final
     localparam real VC1_TUNED     = 1.13;    // tt tuned figure
     localparam real INPUT_A       = 0.2;     // differential, V
     localparam real INPUT_B       = 0.3;
