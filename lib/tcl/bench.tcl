@@ -92,7 +92,9 @@ proc ::lpf::bench::fixture {top range vc1 sourceP sourceN {nodesets 1}} {
 # step count, and the final sweep is measured by lpf::measure. A bench that goes on at the tuned VC1 passes its
 # own sources (each with an AC part, or fed by an AC source), its extra
 # element lines and the control lines to run next, so that the search and its
-# run share one ngspice session.
+# run share one ngspice session. Lines in -before go ahead of the filter's
+# netlist, where a subcircuit of the same name takes the place of the
+# product's (ngspice keeps the first definition).
 proc ::lpf::bench::tune {dir range args} {
     variable vc1Low
     variable vc1High
@@ -102,9 +104,9 @@ proc ::lpf::bench::tune {dir range args} {
     set options [dict merge [dict create \
         -top lpf_core -name tune_$range -title "VC1 search, $range range" \
         -sources {"vinp inp_source 0 dc 0.45 ac 0.5" "vinn inn_source 0 dc 0.45 ac -0.5"} \
-        -extra {} -after {}] $args]
+        -before {} -extra {} -after {}] $args]
     foreach key [dict keys $options] {
-        if {$key ni {-top -name -title -sources -extra -after}} {
+        if {$key ni {-top -name -title -sources -before -extra -after}} {
             error "unknown option '$key' of tune"
         }
     }
@@ -113,6 +115,9 @@ proc ::lpf::bench::tune {dir range args} {
     set sweep [file join $dir ${name}_sweep.txt]
     lassign [dict get $options -sources] sourceP sourceN
     set deck "* [dict get $options -title]\n[::lpf::spice::header]"
+    if {[dict get $options -before] ne ""} {
+        append deck [dict get $options -before] \n
+    }
     append deck [fixture [dict get $options -top] $range [lindex $vc1Start 0] $sourceP $sourceN] \n
     append deck [dict get $options -extra] \n
     # gain at f0 over the gain at f0/100, offset by 3 dB, at the VC1 in VALUE
