@@ -39,7 +39,8 @@ set res [dict get $networks res]
 
 # UNITS
 # The unit pair runs from 0.45 V +- v/2 to a 0.45 V node with its body at 0,
-# as M1 and M2 do in the composite.
+# as M1 and M2 do in the composite. The pair's difference current gives c1
+# and c3, and the plus unit alone its even term c2.
 set sweep [file join $dir pair.txt]
 set deck "* Model parameters: unit pair, res_high_po unit, MIM units and lead resistors, $corner\n"
 append deck [::lpf::spice::header]
@@ -85,7 +86,8 @@ print cap_int1 cap_int2
 destroy
 dc vcontrol -@SPAN@ @SPAN@ 0.005 vgate @LOW@ @HIGH@ @STEP@
 let ids = i(vsense_plus) - i(vsense_minus)
-wrdata @SWEEP@ v(gate) ids
+let unit = i(vsense_plus)
+wrdata @SWEEP@ v(gate) ids unit
 .endc
 .end
 }]
@@ -129,11 +131,11 @@ foreach name {unit_r lead1_r lead2_r vc2_op cap_int1 cap_int2} {
 }
 set rows {}
 foreach row [::lpf::spice::table $sweep] {
-    if {[llength $row] != 4} {
-        error "$sweep: row '$row' is not {v gate v ids}"
+    if {[llength $row] != 6} {
+        error "$sweep: row '$row' is not {v gate v ids v unit}"
     }
-    lassign $row v gate - ids
-    lappend rows [list $gate $v $ids]
+    lassign $row v gate - ids - unit
+    lappend rows [list $gate $v $ids $unit]
 }
 set table [::lpf::model::fitTable $rows $span]
 set expected [expr {int(round(($vcHigh - $vcLow) / $vcStep)) + 1}]
@@ -338,6 +340,7 @@ foreach range {100k 400k} {
     ::lpf::spice::figure model_runs_${range} $runs
     ::lpf::spice::figure c1_vc1_${range}_us [expr {[dict get $coefficients c1_vc1] * 1e6}]
     ::lpf::spice::figure c3_vc1_${range}_ua_v3 [expr {[dict get $coefficients c3_vc1] * 1e6}]
+    ::lpf::spice::figure c2_vc1_${range}_ua_v2 [expr {[dict get $coefficients c2_vc1] * 1e6}]
     ::lpf::spice::figure c_mid_${range}_ff [expr {[dict get $middleValues c_mid_$range] * 1e15}]
     ::lpf::spice::figure reff_transistors_${range}_kohm [expr {[dict get $middleValues reff_$range] / 1e3}]
     foreach ota {1 2} {
@@ -350,6 +353,7 @@ foreach range {100k 400k} {
 # FIGURES
 ::lpf::spice::figure c1_vc2_us [expr {[dict get $coefficients c1_vc2] * 1e6}]
 ::lpf::spice::figure c3_vc2_ua_v3 [expr {[dict get $coefficients c3_vc2] * 1e6}]
+::lpf::spice::figure c2_vc2_ua_v2 [expr {[dict get $coefficients c2_vc2] * 1e6}]
 ::lpf::spice::figure vc2_v [dict get $blocks vc2_op]
 ::lpf::spice::figure unit_r_kohm [expr {[dict get $blocks unit_r] / 1e3}]
 ::lpf::spice::figure c_unit_pf [expr {[dict get $blocks cap_int1] * 1e12}]

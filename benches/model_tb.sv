@@ -75,6 +75,8 @@ module model_tb;
         $display("c3_vc1 = %.10e", dut.c3Vc1);
         $display("c1_vc2 = %.10e", dut.c1Vc2);
         $display("c3_vc2 = %.10e", dut.c3Vc2);
+        $display("c2_vc1 = %.10e", dut.c2Vc1);
+        $display("c2_vc2 = %.10e", dut.c2Vc2);
         $finish;
     end
 endmodule

@@ -20,46 +20,49 @@ module lpf_model #(
     parameter real   C_MID_HI    = 503.2787e-15,   // F, 400 kHz network
 
     // UNIT PAIR
-    // Rows of VC (V), c1 (S) and c3 (A/V^3) of i = c1 v + c3 v^3, where v is
-    // the voltage across the pair and i the difference of its two currents.
+    // Rows of VC (V), c1 (S), c3 (A/V^3) and c2 (A/V^2). c1 and c3 are those
+    // of i = c1 v + c3 v^3, where v is the voltage across the pair and i the
+    // difference of its two currents. c2 is the even term c2 u^2 of one unit
+    // at u = v / 2 across it, which the pair cancels but the middle nodes'
+    // common mode does not.
     parameter string FIT_TABLE   = "\
-        0.800  6.1499994e-09   3.1772008e-07 \
-        0.825  1.2869387e-08   5.8103237e-07 \
-        0.850  2.6209621e-08   1.0284636e-06 \
-        0.875  5.1771606e-08   1.7525532e-06 \
-        0.900  9.8857808e-08   2.8297901e-06 \
-        0.925  1.8138229e-07   4.2254699e-06 \
-        0.950  3.1683481e-07   5.6979853e-06 \
-        0.975  5.2207824e-07   6.8547906e-06 \
-        1.000  8.0732547e-07   7.4068804e-06 \
-        1.025  1.1722048e-06   7.3636183e-06 \
-        1.050  1.6068774e-06   6.9368488e-06 \
-        1.075  2.0967385e-06   6.3303355e-06 \
-        1.100  2.6268422e-06   5.6621968e-06 \
-        1.125  3.1843399e-06   4.9922342e-06 \
-        1.150  3.7593042e-06    4.352459e-06 \
-        1.175  4.3446153e-06   3.7597936e-06 \
-        1.200  4.9354262e-06   3.2211834e-06 \
-        1.225  5.5285463e-06    2.736911e-06 \
-        1.250  6.1219079e-06   2.3032819e-06 \
-        1.275  6.7141654e-06   1.9146294e-06 \
-        1.300  7.3044199e-06   1.5646349e-06 \
-        1.325  7.8920393e-06   1.2471337e-06 \
-        1.350  8.4765472e-06   9.5653413e-07 \
-        1.375  9.0575557e-06   6.8798621e-07 \
-        1.400  9.6347273e-06   4.3740569e-07 \
-        1.425  1.0207754e-05   2.0142228e-07 \
-        1.450  1.0776346e-05  -2.2705906e-08 \
-        1.475  1.1340226e-05   -2.371867e-07 \
-        1.500  1.1899129e-05  -4.4378465e-07 \
-        1.525  1.2452801e-05  -6.4390152e-07 \
-        1.550  1.3000996e-05  -8.3864531e-07 \
-        1.575  1.3543484e-05  -1.0288873e-06 \
-        1.600  1.4080042e-05  -1.2153087e-06 \
-        1.625  1.4610463e-05  -1.3984382e-06 \
-        1.650  1.5134549e-05  -1.5786822e-06 \
-        1.675  1.5652118e-05  -1.7563484e-06 \
-        1.700  1.6162999e-05  -1.9316657e-06",
+        0.800  6.1499994e-09   3.1772008e-07  -1.4648293e-07 \
+        0.825  1.2869387e-08   5.8103237e-07  -2.8262958e-07 \
+        0.850  2.6209621e-08   1.0284636e-06  -5.3044623e-07 \
+        0.875  5.1771606e-08   1.7525532e-06  -9.6421981e-07 \
+        0.900  9.8857808e-08   2.8297901e-06  -1.6812702e-06 \
+        0.925  1.8138229e-07   4.2254699e-06  -2.7712948e-06 \
+        0.950  3.1683481e-07   5.6979853e-06  -4.2534685e-06 \
+        0.975  5.2207824e-07   6.8547906e-06  -6.0212695e-06 \
+        1.000  8.0732547e-07   7.4068804e-06  -7.8588936e-06 \
+        1.025  1.1722048e-06   7.3636183e-06  -9.5336849e-06 \
+        1.050  1.6068774e-06   6.9368488e-06  -1.0894425e-05 \
+        1.075  2.0967385e-06   6.3303355e-06  -1.1904072e-05 \
+        1.100  2.6268422e-06   5.6621968e-06  -1.2604689e-05 \
+        1.125  3.1843399e-06   4.9922342e-06  -1.3067056e-05 \
+        1.150  3.7593042e-06    4.352459e-06  -1.3359414e-05 \
+        1.175  4.3446153e-06   3.7597936e-06  -1.3535847e-05 \
+        1.200  4.9354262e-06   3.2211834e-06  -1.3635092e-05 \
+        1.225  5.5285463e-06    2.736911e-06  -1.3683245e-05 \
+        1.250  6.1219079e-06   2.3032819e-06  -1.3697183e-05 \
+        1.275  6.7141654e-06   1.9146294e-06  -1.3687528e-05 \
+        1.300  7.3044199e-06   1.5646349e-06  -1.3660849e-05 \
+        1.325  7.8920393e-06   1.2471337e-06  -1.3621166e-05 \
+        1.350  8.4765472e-06   9.5653413e-07  -1.3570951e-05 \
+        1.375  9.0575557e-06   6.8798621e-07  -1.3511748e-05 \
+        1.400  9.6347273e-06   4.3740569e-07  -1.3444565e-05 \
+        1.425  1.0207754e-05   2.0142228e-07    -1.33701e-05 \
+        1.450  1.0776346e-05  -2.2705906e-08  -1.3288879e-05 \
+        1.475  1.1340226e-05   -2.371867e-07  -1.3201331e-05 \
+        1.500  1.1899129e-05  -4.4378465e-07  -1.3107835e-05 \
+        1.525  1.2452801e-05  -6.4390152e-07  -1.3008741e-05 \
+        1.550  1.3000996e-05  -8.3864531e-07  -1.2904379e-05 \
+        1.575  1.3543484e-05  -1.0288873e-06  -1.2795071e-05 \
+        1.600  1.4080042e-05  -1.2153087e-06  -1.2681128e-05 \
+        1.625  1.4610463e-05  -1.3984382e-06  -1.2562853e-05 \
+        1.650  1.5134549e-05  -1.5786822e-06  -1.2440539e-05 \
+        1.675  1.5652118e-05  -1.7563484e-06  -1.2314472e-05 \
+        1.700  1.6162999e-05  -1.9316657e-06  -1.2184931e-05",
     parameter real   FIT_SPAN    = 0.15,        // V, largest pair voltage in the fit
     parameter real   VC2         = 0.9871118,   // V
 
@@ -125,9 +128,10 @@ module lpf_model #(
     // FIT TABLE
     real tableVc [0:ROWS-1];
     real tableLogC1 [0:ROWS-1];
-    real tableRatio [0:ROWS-1];   // c3 / c1
+    real tableCubic [0:ROWS-1];   // c3 / c1
+    real tableEven [0:ROWS-1];    // c2 / c1
     int  rows;
-    real c1Vc1, c3Vc1, c1Vc2, c3Vc2, lastVc1;
+    real c1Vc1, c3Vc1, c2Vc1, c1Vc2, c3Vc2, c2Vc2, lastVc1;
     bit  warnedRange;
 
     // NETWORKS
@@ -167,7 +171,7 @@ module lpf_model #(
 
     initial begin : parse
         string text, word;
-        real   values [0:3*ROWS-1];
+        real   values [0:4*ROWS-1];
         int    count, index;
         byte   character;
         text = FIT_TABLE;
@@ -179,7 +183,7 @@ module lpf_model #(
             character = (index < text.len()) ? text[index] : " ";
             if (character == " " || character == "\n" || character == "\t" || character == ",") begin
                 if (word.len() > 0) begin
-                    if (count >= 3 * ROWS)
+                    if (count >= 4 * ROWS)
                         $fatal(1, "lpf_model: FIT_TABLE has more than %0d rows", ROWS);
                     values[count] = word.atoreal();
                     count++;
@@ -189,30 +193,32 @@ module lpf_model #(
                 word = {word, string'(character)};
             end
         end
-        if (count % 3 != 0 || count < 12)
-            $fatal(1, "lpf_model: FIT_TABLE needs at least four rows of VC, c1 and c3, got %0d numbers", count);
-        rows = count / 3;
+        if (count % 4 != 0 || count < 16)
+            $fatal(1, "lpf_model: FIT_TABLE needs at least four rows of VC, c1, c3 and c2, got %0d numbers", count);
+        rows = count / 4;
         for (index = 0; index < rows; index++) begin
-            tableVc[index] = values[3 * index];
-            if (values[3 * index + 1] <= 0.0)
+            tableVc[index] = values[4 * index];
+            if (values[4 * index + 1] <= 0.0)
                 $fatal(1, "lpf_model: c1 at VC = %g V is not positive", tableVc[index]);
             if (index > 0 && tableVc[index] <= tableVc[index - 1])
                 $fatal(1, "lpf_model: FIT_TABLE VC must rise, %g follows %g", tableVc[index], tableVc[index - 1]);
-            tableLogC1[index] = $ln(values[3 * index + 1]);
-            tableRatio[index] = values[3 * index + 2] / values[3 * index + 1];
+            tableLogC1[index] = $ln(values[4 * index + 1]);
+            tableCubic[index] = values[4 * index + 2] / values[4 * index + 1];
+            tableEven[index] = values[4 * index + 3] / values[4 * index + 1];
         end
-        interpolate(VC2, c1Vc2, c3Vc2);
+        interpolate(VC2, c1Vc2, c3Vc2, c2Vc2);
         lastVc1 = -1.0;
     end
 
     // UNIT PAIR
 
-    function automatic real lagrange(input real x, input int first, input bit logarithm);
+    // Column 0 is log c1, 1 is c3 / c1 and 2 is c2 / c1
+    function automatic real lagrange(input real x, input int first, input int column);
         real sum, term;
         int  j, k;
         sum = 0.0;
         for (j = first; j < first + 4; j++) begin
-            term = logarithm ? tableLogC1[j] : tableRatio[j];
+            term = (column == 0) ? tableLogC1[j] : (column == 1) ? tableCubic[j] : tableEven[j];
             for (k = first; k < first + 4; k++)
                 if (k != j)
                     term = term * (x - tableVc[k]) / (tableVc[j] - tableVc[k]);
@@ -222,9 +228,9 @@ module lpf_model #(
     endfunction
 
     // c1 is close to exponential in VC below threshold, so it is interpolated
-    // in its logarithm, and c3 as its ratio to c1. Cubic interpolation through
-    // the four nearest rows.
-    task automatic interpolate(input real vc, output real c1, output real c3);
+    // in its logarithm, and c3 and c2 as their ratios to c1. Cubic
+    // interpolation through the four nearest rows.
+    task automatic interpolate(input real vc, output real c1, output real c3, output real c2);
         real x;
         int  k, first;
         x = vc;
@@ -241,24 +247,24 @@ module lpf_model #(
         first = k - 1;
         if (first < 0) first = 0;
         if (first > rows - 4) first = rows - 4;
-        c1 = $exp(lagrange(x, first, 1));
-        c3 = c1 * lagrange(x, first, 0);
+        c1 = $exp(lagrange(x, first, 0));
+        c3 = c1 * lagrange(x, first, 1);
+        c2 = c1 * lagrange(x, first, 2);
     endtask
 
-    // One unit at u across it carries half the pair current at v = 2u. Past
-    // the fitted span the law goes on along its tangent, so that the cubic
-    // term never takes over in a large step.
-    task automatic law(input real u, input real c1, input real c3, output real current, output real conductance);
+    // One unit at u across it carries half the pair current at v = 2u and
+    // its own even term. Past the fitted span the law goes on along its
+    // tangent, so that neither term takes over in a large step.
+    task automatic law(input real u, input real c1, input real c3, input real c2,
+                       output real current, output real conductance);
         real v, limit;
         v = 2.0 * u;
-        if (v > FIT_SPAN || v < -FIT_SPAN) begin
-            limit = (v > 0.0) ? FIT_SPAN : -FIT_SPAN;
-            conductance = c1 + 3.0 * c3 * limit * limit;
-            current = 0.5 * (c1 * limit + c3 * limit * limit * limit + conductance * (v - limit));
-        end else begin
-            conductance = c1 + 3.0 * c3 * v * v;
-            current = 0.5 * (c1 * v + c3 * v * v * v);
-        end
+        limit = v;
+        if (v > FIT_SPAN) limit = FIT_SPAN;
+        if (v < -FIT_SPAN) limit = -FIT_SPAN;
+        conductance = c1 + 3.0 * c3 * limit * limit + c2 * limit;
+        current = 0.5 * (c1 * limit + c3 * limit * limit * limit) + 0.25 * c2 * limit * limit
+                + 0.5 * conductance * (v - limit);
     endtask
 
     // CIRCUIT
@@ -301,8 +307,8 @@ module lpf_model #(
         for (network = LO; network <= HI; network++) begin
             if (selected[network]) begin
                 v = middle[index][side][network];
-                law(v - node[summing], c1Vc1, c3Vc1, i1, g1);
-                law(v - vcm, c1Vc2, c3Vc2, i2, g2);
+                law(v - node[summing], c1Vc1, c3Vc1, c2Vc1, i1, g1);
+                law(v - vcm, c1Vc2, c3Vc2, c2Vc2, i2, g2);
                 i1 = n1[network] * i1;
                 g1 = n1[network] * g1;
                 error = (v - node[drive]) / r2[network] + (v - node[summing]) / r1[network]
@@ -516,7 +522,7 @@ module lpf_model #(
             selected[LO] = (sel_lo === 1'b1);
             selected[HI] = (sel_hi === 1'b1);
             if (vc1 != lastVc1) begin
-                interpolate(vc1, c1Vc1, c3Vc1);
+                interpolate(vc1, c1Vc1, c3Vc1, c2Vc1);
                 lastVc1 = vc1;
             end
 

@@ -121,34 +121,36 @@ test integrators-5 {the product's integrators hold 2 and 1 units of 5 pF MIM} -b
 
 # UNIT PAIR FIT
 
-test fitTable-1 {exact cubic at two gate voltages, in rising VC, wide points left out} -body {
+test fitTable-1 {exact pair and unit at two gate voltages, in rising VC, wide points left out} -body {
     set rows {}
-    foreach {vc c1 c3} {1.1 4e-6 -1e-6 1.0 2e-6 5e-6} {
+    foreach {vc c1 c3 c2} {1.1 4e-6 -1e-6 -2e-5 1.0 2e-6 5e-6 3e-6} {
         for {set k -20} {$k <= 20} {incr k} {
             set v [expr {$k * 0.01}]
-            set i [expr {$c1 * $v + $c3 * $v ** 3}]
+            set pair [expr {$c1 * $v + $c3 * $v ** 3}]
+            set unit [expr {$pair / 2.0 + $c2 * ($v / 2.0) ** 2 + 1e-10}]
             if {abs($v) > 0.15} {
-                set i [expr {$i + 1e-3}]
+                set pair [expr {$pair + 1e-3}]
+                set unit [expr {$unit - 1e-3}]
             }
-            lappend rows [list $vc $v $i]
+            lappend rows [list $vc $v $pair $unit]
         }
     }
     set table [::lpf::model::fitTable $rows 0.15]
     list [lmap row $table {lindex $row 0}] \
-        [relative [concat {*}[lmap row $table {lrange $row 1 2}]] {2e-6 5e-6 4e-6 -1e-6} 1e-9]
+        [relative [concat {*}[lmap row $table {lrange $row 1 3}]] {2e-6 5e-6 3e-6 4e-6 -1e-6 -2e-5} 1e-8]
 } -result {{1.0000 1.1000} ok}
 
 test fitTable-2 {a garbled sweep row fails} -body {
-    ::lpf::model::fitTable {{1.0 0.01 2e-8} {1.0 0.02 x}} 0.15
+    ::lpf::model::fitTable {{1.0 0.01 2e-8 1e-8} {1.0 0.02 x 2e-8}} 0.15
 } -returnCodes error -match glob -result {*not a number*}
 
 test fitTable-3 {no point within the span fails} -body {
-    ::lpf::model::fitTable {{1.0 0.2 2e-8} {1.0 0.3 3e-8}} 0.15
+    ::lpf::model::fitTable {{1.0 0.2 2e-8 1e-8} {1.0 0.3 3e-8 1.5e-8}} 0.15
 } -returnCodes error -match glob -result {no sweep point lies within*}
 
-test fitTable-4 {a row of two values fails} -body {
-    ::lpf::model::fitTable {{1.0 0.01}} 0.15
-} -returnCodes error -match glob -result {*is not {vc v i}}
+test fitTable-4 {a row of three values fails} -body {
+    ::lpf::model::fitTable {{1.0 0.01 2e-8}} 0.15
+} -returnCodes error -match glob -result {*is not {vc v pair unit}}
 
 # PARAMETER INCLUDE
 

@@ -349,8 +349,11 @@ proc ::lpf::model::integrators {text} {
 
 # UNIT PAIR FIT
 
-# c1 and c3 of the pair at each gate voltage, from rows {vc v i} of a sweep,
-# fitted over |v| <= SPAN. Returns rows {vc c1 c3} in rising vc.
+# c1 and c3 of the pair, i = c1 v + c3 v^3, and c2 of one unit, i = ... +
+# c2 u^2 at u = v / 2 across it, at each gate voltage. ROWS are {vc v pair
+# unit} from a sweep in which the pair runs at +-v/2 and the unit is its
+# half at +v/2, fitted over |v| <= SPAN. Returns rows {vc c1 c3 c2} in
+# rising vc.
 proc ::lpf::model::fitTable {rows span} {
     set span [::lpf::measure::Number "fit span" $span]
     if {$span <= 0.0} {
@@ -358,15 +361,15 @@ proc ::lpf::model::fitTable {rows span} {
     }
     set points {}
     foreach row $rows {
-        if {[llength $row] != 3} {
-            error "sweep row '$row' is not {vc v i}"
+        if {[llength $row] != 4} {
+            error "sweep row '$row' is not {vc v pair unit}"
         }
-        lassign $row vc v i
-        foreach {label value} [list vc $vc v $v i $i] {
+        lassign $row vc v pair unit
+        foreach {label value} [list vc $vc v $v pair $pair unit $unit] {
             ::lpf::measure::Number "sweep $label" $value
         }
         if {abs($v) <= $span * (1.0 + 1e-9)} {
-            dict lappend points [format %.4f $vc] $v $i
+            dict lappend points [format %.4f $vc] $v $pair $unit
         }
     }
     if {![dict size $points]} {
@@ -375,13 +378,18 @@ proc ::lpf::model::fitTable {rows span} {
     set table {}
     foreach vc [lsort -real [dict keys $points]] {
         set voltages {}
-        set currents {}
-        foreach {v i} [dict get $points $vc] {
+        set halves {}
+        set pairs {}
+        set units {}
+        foreach {v pair unit} [dict get $points $vc] {
             lappend voltages $v
-            lappend currents $i
+            lappend halves [expr {$v / 2.0}]
+            lappend pairs $pair
+            lappend units $unit
         }
-        lassign [::lpf::measure::polyfit $voltages $currents {1 3}] c1 c3
-        lappend table [list $vc $c1 $c3]
+        lassign [::lpf::measure::polyfit $voltages $pairs {1 3}] c1 c3
+        lassign [::lpf::measure::polyfit $halves $units {0 1 2 3}] - - c2
+        lappend table [list $vc $c1 $c3 $c2]
     }
     return $table
 }
