@@ -4,7 +4,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CORNERS = tt ss_cold ff_hot
 CONFIG = signoff/lpf.toml
 
-.PHONY: all netlists layout extracted scaling sim test unit signoff fit op crossings clean
+.PHONY: all netlists layout extracted scaling sim test unit signoff fit op crossings sweeps clean
 
 all: netlists layout extracted
 
@@ -70,3 +70,12 @@ CROSSINGS = ss_hot,ff_hot_low,ff_cold,ss_cold_passives_low,ff_hot_passives_high
 crossings: netlists extracted
 	signoff sim signoff/crossings/lpf_crossings.toml tune stab start thd \
 		--corner $(CROSSINGS) --out build/signoff/crossings
+
+# Model records outside CI: THD against VC1 and against amplitude at three
+# corners, each corner in build/sweeps/CORNER (make -j3 sweeps runs them together)
+SWEEPS = $(CORNERS:%=sweeps-%)
+.PHONY: $(SWEEPS)
+sweeps: $(SWEEPS)
+
+$(SWEEPS): sweeps-%: netlists extracted
+	tclsh model/sweeps.tcl $*
