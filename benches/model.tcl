@@ -300,9 +300,10 @@ puts -nonewline $out [::lpf::model::include $parameters]
 close $out
 
 # MODEL BY STEPPED SINE
-# 10 mV of differential drive keeps the cubic terms below 1e-4 of the linear
-# ones. The model starts from its dead start and settles to 1e-5 of the drive
-# within four periods of f0. Each gain is read over two whole periods.
+# At 10 mV of differential drive the gain at f0 lies within 2e-5 of that at
+# 2 mV (tt, 400 kHz range). The model starts from its dead start and settles
+# to 1e-5 of the drive within four periods of f0. Each gain is read over two
+# whole periods.
 proc modelGain {binary range vc1 f0 frequency} {
     global dir amplitude
     set settle [expr {4.0 / $f0}]
@@ -341,6 +342,9 @@ foreach range {100k 400k} {
     ::lpf::spice::figure c1_vc1_${range}_us [expr {[dict get $coefficients c1_vc1] * 1e6}]
     ::lpf::spice::figure c3_vc1_${range}_ua_v3 [expr {[dict get $coefficients c3_vc1] * 1e6}]
     ::lpf::spice::figure c2_vc1_${range}_ua_v2 [expr {[dict get $coefficients c2_vc1] * 1e6}]
+    foreach key {r2Units r1Units n1 n2} name {r2_units r1_units n1_units n2_units} {
+        ::lpf::spice::figure ${name}_$range [dict get $networks $range $key]
+    }
     ::lpf::spice::figure c_mid_${range}_ff [expr {[dict get $middleValues c_mid_$range] * 1e15}]
     ::lpf::spice::figure reff_transistors_${range}_kohm [expr {[dict get $middleValues reff_$range] / 1e3}]
     foreach ota {1 2} {
@@ -355,6 +359,7 @@ foreach range {100k 400k} {
 ::lpf::spice::figure c3_vc2_ua_v3 [expr {[dict get $coefficients c3_vc2] * 1e6}]
 ::lpf::spice::figure c2_vc2_ua_v2 [expr {[dict get $coefficients c2_vc2] * 1e6}]
 ::lpf::spice::figure vc2_v [dict get $blocks vc2_op]
+::lpf::spice::figure fit_span_v $span
 ::lpf::spice::figure unit_r_kohm [expr {[dict get $blocks unit_r] / 1e3}]
 ::lpf::spice::figure c_unit_pf [expr {[dict get $blocks cap_int1] * 1e12}]
 ::lpf::spice::figure c1_pf [expr {[dict get $integrators int1 units] * [dict get $blocks cap_int1] * 1e12}]

@@ -124,6 +124,41 @@ Composite resistor
   echo could not build figure names from a variable. Fix: the current's
   direction was corrected and each range has its own name.
 
+Real-number model
+-----------------
+
+The figures in this section come from ``signoff sim signoff/lpf.toml model
+--corner C`` (extracted lpf_rmos) and ``make sweeps``.
+
+- The first model, with the composites as T networks of the pair fit and
+  one-pole OTAs, read the 400 kHz range's -3 dB frequency 1.6 % low at tt and
+  2.1 % low at ff_hot. Cause: it left out the middle node's capacitance
+  (0.50 pF in the 400 kHz network at tt, a lag of 0.49 degrees per composite
+  at f0) and the OTAs' input capacitance (2.7 and 2.1 pF), which both shape
+  the loop at f0. Fix: the model bench measures both and the model carries
+  them (0.79 % at tt, 1.51 % worst at ff_hot_passives_high).
+- A0 read through a voltage injection at the OTA's output gave 69.5 dB for
+  OTA1 in the 400 kHz range at tt, against 61.9 dB for output over input with
+  the filter driven. Cause: at 1 Hz the loop gain holds the network's side of
+  the injection still, so the injection reads the OTA without its load. Fix:
+  A0 comes from the driven filter, as the stability testbench reads it.
+- The input capacitance first entered the summing node's balance with the
+  wrong sign, as a negative capacitance, and the 400 kHz range read 1.8 % low.
+  A direct solution of the model's linear equations at f0 showed a 1.3 % gap
+  to the model's own response, and only that element differed. Fix: the sign.
+- Trapezoidal steps on the input capacitance left its mode with the lead
+  resistor (about 2 ns) ringing at the step rate, and Newton did not converge.
+  In a test with ideal OTAs (a GBW far above the step rate) the output common
+  mode rang the same way and moved the DC gain by 1.9 %. Fix:
+  backward Euler on the parasitic capacitances and an exact exponential step
+  on the common mode.
+- With c1 and c3 alone the model's THD at 0.8 Vpp lay 4.4 to 15.1 dB above the
+  thd bench at tt, ss_cold and ff_hot (-55.7 against -64.0 dB at tt in the
+  100 kHz range). Cause: one unit's even term, which the pair's difference
+  cancels, drives the middle nodes' common mode back into the differential
+  current. Fix: the fit also gives c2 of one unit, and the model carries it
+  (0.2 to 6.3 dB, mostly above the transistors).
+
 Stability bench
 ---------------
 
