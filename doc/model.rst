@@ -259,9 +259,9 @@ direct solution of the model's linear equations at tt, the OTAs take 3.8 %
 off the -3 dB frequency of the same network with ideal amplifiers, so a small
 error in their representation shows there. In the filter at tt, OTA1's
 output over input at 400 kHz lags by 91.3 degrees, against 87.0 degrees for
-its one pole. The same direct solution with a second pole fitted to that phase
-(near 6 MHz) came within 0.4 % of the transistors, but the model keeps one
-pole.
+its one pole. The same direct solution, with both OTAs given a pole and a
+second pole (near 6 and 9 MHz) fitted to their output over input at 400 kHz,
+came within 0.4 % of the transistors, but the model keeps one pole.
 
 Sweeps
 ------
