@@ -3,11 +3,6 @@ lappend auto_path [file join $root lib tcl]
 package require lpf::bench
 package require lpf::model
 
-# Long records from the model at one corner: THD against VC1 and against
-# amplitude in both ranges, with the tone at f0/10. The model takes its
-# parameters from the model bench at the same corner, and each curve is
-# checked against the thd bench, which runs the transistors at the tuned VC1
-# and 0.8 Vpp, a point that both curves of a range hold.
 if {$argc != 1} {
     error "usage: tclsh model/sweeps.tcl CORNER"
 }
@@ -47,7 +42,7 @@ proc need {values names where} {
 
 # THD and HD3 of the model's output at FREQUENCY, over one whole period
 # after the poles have settled (four periods of the lowest f0 that VC1 = 0.9 V
-# gives, about a third of the nominal)
+# gives, about a third of the nominal, since R1 bounds R_eff)
 proc distortion {binary range vc1 vpp} {
     global out corner
     set f0 [::lpf::bench::f0 $range]
@@ -78,6 +73,8 @@ proc table {path title columns rows} {
 }
 
 # BLOCK RUNS AND TRANSISTOR CHECK
+# The thd bench runs the transistors at the tuned VC1 and 0.8 Vpp, a point
+# that both curves of a range hold, so it checks every curve.
 file mkdir [file join $out runs]
 lassign [bench model] modelRun modelValues
 lassign [bench thd] - thdValues
