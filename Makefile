@@ -4,7 +4,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CORNERS = tt ss_cold ff_hot
 CONFIG = signoff/lpf.toml
 
-.PHONY: all netlists layout extracted scaling sim test unit signoff fit op crossings datasheet clean
+.PHONY: all netlists layout extracted scaling sim test unit signoff fit op crossings datasheet sweeps clean
 
 all: netlists layout extracted
 
@@ -77,3 +77,12 @@ datasheet: netlists extracted
 	signoff sim $(CONFIG) response noise --corner tt,ss_cold,ff_hot -j3 --out $(DATASHEET)
 	python3 doc/plots/datasheet.py $(DATASHEET) doc/figures
 	klayout -zz -r doc/plots/layout.py -rd gds=build/layout/lpf_rmos.gds -rd png=doc/figures/lpf_rmos_layout.png
+
+# Model records outside CI: THD against VC1 and against amplitude at three
+# corners, each corner in build/sweeps/CORNER (make -j3 sweeps runs them together)
+SWEEPS = $(CORNERS:%=sweeps-%)
+.PHONY: $(SWEEPS)
+sweeps: $(SWEEPS)
+
+$(SWEEPS): sweeps-%: netlists extracted
+	tclsh model/sweeps.tcl $*
