@@ -4,9 +4,9 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CORNERS = tt ss_cold ff_hot
 CONFIG = signoff/lpf.toml
 
-.PHONY: all netlists layout extracted scaling sim test unit signoff fit op crossings clean
+.PHONY: all netlists layout extracted ctrl flow scaling sim test unit signoff fit op crossings clean
 
-all: netlists layout extracted
+all: netlists layout extracted ctrl
 
 netlists: $(NETLISTS)
 
@@ -38,6 +38,19 @@ extracted: build/extracted/lpf_rmos_lumped.spice
 build/extracted/lpf_rmos_lumped.spice: build/layout/lpf_rmos.gds layout/lump.tcl $(NETLISTS)
 	signoff extract signoff/lpf_rmos.toml lpf_rmos
 	tclsh layout/lump.tcl build/extracted/lpf_rmos.spice $@ 1e-15
+
+# lpf_ctrl through the stock OpenROAD flow, then as kit cells on VDDIO for the filter
+FLOW_NETLIST = build/flow/results/sky130hd/lpf_ctrl/base/6_final.v
+
+ctrl: build/logic/lpf_ctrl.spice
+
+flow: $(FLOW_NETLIST)
+
+$(FLOW_NETLIST): rtl/lpf_ctrl.sv flow/config.mk flow/lpf_ctrl.sdc flow/corners.tcl flow/run.sh
+	flow/run.sh build/flow
+
+build/logic/lpf_ctrl.spice: $(FLOW_NETLIST) flow/spice.tcl lib/tcl/flow.tcl
+	tclsh flow/spice.tcl $< $@
 
 sim: netlists
 	signoff sim $(CONFIG) func --corner tt
