@@ -4,13 +4,14 @@ package require lpf::bench
 # Three tones of 0.2 Vpp differential each, in one transient of the whole lpf
 set dir $::env(SIGNOFF_DIR)
 set amplitude 0.05
-set pointsPerPeriod 32
+set pointsPerPeriod 16
 set worst 0.0
 
 # A linear circuit stepped by the trapezoidal rule at a fixed step h answers a
 # tone at f exactly as the circuit itself answers at tan(pi f h) / (pi h). The
-# ideal response is taken there, so that the step, with 32 points a period of
-# the 4 f0 tone, biases the figure by less than 0.001 dB instead of 0.06 dB.
+# ideal response is taken there. With 16 points a period of the 4 f0 tone the
+# step moves that gain by 0.29 dB, and at tt the corrected figure stayed within
+# 0.015 dB of a run at 32 points.
 proc warped {f step} {
     set angle [expr {acos(-1.0) * $f * $step}]
     return [expr {tan($angle) / (acos(-1.0) * $step)}]
@@ -27,27 +28,34 @@ foreach range {100k 400k} {
         append sumN " - $amplitude * sin(6.283185307179586 * $f * time)"
     }
 
+    # The VC1 search runs on lpf_core, because an operating point can't hold
+    # lpf_ctrl's flops in the 400 kHz state. The three tones then run through
+    # the whole lpf, whose logic latches the range and has its CLK stopped.
     # One period of the lowest tone is whole for all three. The poles at f0
-    # decay by e^-6.7 in 1.5 periods of f0.
-    set settle [expr {1.5 / $f0}]
+    # decay by e^-6.7 in 1.5 periods of f0 after the last CLK edge.
+    set tuned [::lpf::bench::tune $dir $range -name tune_$range]
+    set vc1 [dict get $tuned vc1]
+
+    set settle [expr {[::lpf::bench::latched $::lpf::bench::resetRelease] + 1.5 / $f0}]
     set window [expr {10.0 / $f0}]
     set stop [expr {$settle + $window}]
     set step [expr {1.0 / ($f0 * 4.0) / $pointsPerPeriod}]
     set record [file join $dir func_$range.txt]
 
-    # The tones come from behavioural sources, which carry no AC part, so the
-    # VC1 search drives AC through a zero-volt source in series.
-    set sources [list "binp inp_tone 0 v = $sumP\nvinp inp_source inp_tone dc 0 ac 0.5" \
-                     "binn inn_tone 0 v = $sumN\nvinn inn_source inn_tone dc 0 ac -0.5"]
-    set after [string map [list @STEP@ $step @STOP@ $stop @RECORD@ $record] {
+    set deck "* Three-tone response, $range range\n[::lpf::spice::header]"
+    append deck [::lpf::bench::fixture lpf $range $vc1 "binp inp_source 0 v = $sumP" "binn inn_source 0 v = $sumN"] \n
+    append deck [string map [list @STEP@ $step @STOP@ $stop @RECORD@ $record] {
+.option klu
+.control
+set num_threads=1
 tran @STEP@ @STOP@ 0 @STEP@
 let input = v(inp_source) - v(inn_source)
 let output = v(outp) - v(outn)
 wrdata @RECORD@ input output
+.endc
+.end
 }]
-    set tuned [::lpf::bench::tune $dir $range -top lpf -name func_$range \
-                   -title "Three-tone response, $range range" -sources $sources -after $after]
-    set vc1 [dict get $tuned vc1]
+    ::lpf::spice::run $dir func_$range $deck
 
     lassign [::lpf::bench::columns $record [expr {$stop - $window}] {0 1 3}] time input output
 

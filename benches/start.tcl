@@ -76,8 +76,11 @@ foreach {name coreStart coreRamp ioStart ioRamp kind} $cases {
     set stop [expr {$from + $observe}]
     set step [expr {min($stop / $points, 4e-6)}]
 
-    # Supplies that start at zero need no nodesets, and .ic sets the outputs in one case.
-    set fixture [::lpf::bench::fixture lpf 100k $vc1 $sourceP $sourceN 0]
+    # Supplies that start at zero need no nodesets, and .ic sets the outputs in
+    # one case. RST_N is held low until both supplies are up, as the datasheet
+    # asks of the system.
+    set release [expr {max($coreStart + $coreRamp, $ioStart + $ioRamp) + $::lpf::bench::resetRelease}]
+    set fixture [::lpf::bench::fixture lpf 100k $vc1 $sourceP $sourceN 0 $release]
     set fixture [string map [list "vdd vdd 0 {vdd}" [supplyLine vdd vdd $vdd $coreStart $coreRamp] \
                                  "vddio vddio 0 {vddio}" [supplyLine vddio vddio $vddio $ioStart $ioRamp]] $fixture]
     if {$kind eq "vcm_open"} {
@@ -89,6 +92,7 @@ foreach {name coreStart coreRamp ioStart ioRamp kind} $cases {
     set record [file join $dir start_$name.txt]
     set deck "* Start-up case $name\n[::lpf::spice::header]$fixture\n[join $extra \n]\n"
     append deck [string map [list @STEP@ $step @STOP@ $stop @RECORD@ $record @NODES@ "v([join $nodes ") v("]) v(vcm)"] {
+.option klu
 .control
 set num_threads=1
 tran @STEP@ @STOP@

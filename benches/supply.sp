@@ -21,7 +21,16 @@ rinn inn_source inn 200
 vrange range_source 0 {rangelevel * vddio}
 .param rangelevel=0
 rrange range_source range 1k
-xdut inp inn outp outn vcm vc1 ibias range vdd vddio 0 lpf
+xdut inp inn outp outn vcm vc1 ibias range clk rst_n ready vdd vddio 0 lpf
+xready ready 0 0 vddio vddio ready_load sky130_fd_sc_hd__inv_1
+
+* CONTROL
+* RST_N released at 0.5 us, then eight CLK edges at 1 MHz, so lpf_ctrl latches
+* the range and its idle current is what the average sees.
+vrst rst_source 0 pwl(0 0 0.5u 0 0.502u {vddio})
+rrst rst_source rst_n 1k
+vclk clk_source 0 pulse(0 {vddio} 1.5u 2n 2n 498n 1u 8)
+rclk clk_source clk 100
 
 * Newton converges directly from VCM on the loop's nodes, not from zero
 .nodeset v(xdut.xcore.s1a)=0.45 v(xdut.xcore.s1b)=0.45 v(xdut.xcore.o1a)=0.45 v(xdut.xcore.o1b)=0.45

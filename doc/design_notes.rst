@@ -417,3 +417,23 @@ and ``make scaling`` on the extracted layout.
   reason in the row. lpf_rmos has no core supply and the locked row has no
   reason, so the row is listed with a 'tool:' reason and ``make scaling``
   runs the same deck on the extracted netlist with plain ngspice.
+
+Control logic
+-------------
+
+The figures in this section come from the ``logic`` bench (Icarus, RTL).
+
+- With SEL decoded from the second flop of a plain two-flop synchroniser, a
+  RANGE pulse shorter than a clock period that spans a clock edge is sampled
+  once and moves the switches for one clock. READY fell with it, so READY
+  stayed consistent, but the network changed for no range change. The bench
+  counted four such failures at each clock rate. Fix: a third flop and a
+  select flop, so a level is selected only once two synchronised samples
+  agree. SEL and READY now move on the fourth clock edge after RANGE changes.
+
+Noise estimate
+--------------
+
+- In ``noise``, the ratio r = R_T / R_S came out as exactly 2 at 100 kHz,
+  because ngspice printed both resistances as whole numbers and Tcl divided
+  them as integers. Fix: the division is made in floating point.

@@ -1,12 +1,11 @@
 .include lpf_core.spice
+.include ../build/logic/lpf_ctrl.spice
 
-.subckt lpf INP INN OUTP OUTN VCM VC1 IBIAS RANGE VDD VDDIO VSS
+.subckt lpf INP INN OUTP OUTN VCM VC1 IBIAS RANGE CLK RST_N READY VDD VDDIO VSS
 
-* RANGE DECODE
-* RANGE = 0 selects the 100 kHz network. Two inverters give SEL_HI the same delay class as SEL_LO.
-xinv_lo RANGE VSS VSS VDDIO VDDIO sel_lo sky130_fd_sc_hd__inv_1
-xinv_hi0 RANGE VSS VSS VDDIO VDDIO range_n sky130_fd_sc_hd__inv_1
-xinv_hi1 range_n VSS VSS VDDIO VDDIO sel_hi sky130_fd_sc_hd__inv_1
+* CONTROL
+* lpf_ctrl as routed by the stock flow, on the I/O supply
+xctrl CLK RST_N RANGE sel_lo sel_hi READY VDDIO VSS lpf_ctrl
 
 xcore INP INN OUTP OUTN VCM VC1 IBIAS sel_lo sel_hi VDD VDDIO VSS lpf_core
 .ends lpf

@@ -11,6 +11,10 @@ namespace eval ::lpf::bench {
     variable vc1Start {1.2 1.3}
     variable resolution 0.5e-3
     variable steps 12
+    variable resetRelease 0.2e-6
+    variable clockPeriod 50e-9
+    variable clockEdges 8
+    variable edge 2e-9
 }
 
 proc ::lpf::bench::f0 {range} {
@@ -27,14 +31,44 @@ proc ::lpf::bench::rangeLevel {range} {
     return [expr {$range eq "400k" ? "{vddio}" : "0"}]
 }
 
-# Sources, loads and source impedances around the filter. TOP is lpf (with its
-# decode) or lpf_core (with kit inverters on SEL_LO and SEL_HI). The two input
-# sources are whole element lines that drive inp_source and inn_source.
-# NODESETS 0 leaves the operating point to Newton alone.
-proc ::lpf::bench::fixture {top range vc1 sourceP sourceN {nodesets 1}} {
+# RST_N released at RELEASE, then CLK at 20 MHz for eight edges and stopped
+# low, so that lpf_ctrl latches the range (SEL moves on the sixth edge) and
+# stays quiet for the rest of the run. READY drives one kit inverter. The operating point sees RST_N low, which
+# resets every flop.
+proc ::lpf::bench::control {release} {
+    variable clockPeriod
+    variable clockEdges
+    variable edge
+    set first [expr {$release + $clockPeriod}]
+    set high [expr {$clockPeriod / 2.0 - $edge}]
+    return [list \
+        "vrst rst_source 0 pwl(0 0 $release 0 [expr {$release + $edge}] {vddio})" \
+        "rrst rst_source rst_n 1k" \
+        "vclk clk_source 0 pulse(0 {vddio} $first $edge $edge $high $clockPeriod $clockEdges)" \
+        "rclk clk_source clk 100" \
+        "xready ready 0 0 vddio vddio ready_load sky130_fd_sc_hd__inv_1"]
+}
+
+# The time of the last CLK edge after a release at RELEASE
+proc ::lpf::bench::latched {release} {
+    variable clockPeriod
+    variable clockEdges
+    return [expr {$release + $clockEdges * $clockPeriod}]
+}
+
+# Sources, loads and source impedances around the filter. TOP is lpf (with
+# lpf_ctrl) or lpf_core (with kit inverters on SEL_LO and SEL_HI). The two
+# input sources are whole element lines that drive inp_source and inn_source.
+# NODESETS 0 leaves the operating point to Newton alone. RELEASE is the time
+# at which RST_N rises (lpf only).
+proc ::lpf::bench::fixture {top range vc1 sourceP sourceN {nodesets 1} {release {}}} {
+    if {$release eq ""} {
+        variable resetRelease
+        set release $resetRelease
+    }
     variable root
     set lines [list \
-        ".include \"$root/spice/lpf.spice\"" \
+        ".include \"$root/spice/$top.spice\"" \
         "vdd vdd 0 {vdd}" \
         "vddio vddio 0 {vddio}" \
         "vcm vcm_source 0 0.45" \
@@ -54,7 +88,8 @@ proc ::lpf::bench::fixture {top range vc1 sourceP sourceN {nodesets 1}} {
 
     switch -- $top {
         lpf {
-            lappend lines "xdut inp inn outp outn vcm vc1 ibias range vdd vddio 0 lpf"
+            lappend lines {*}[control $release] \
+                "xdut inp inn outp outn vcm vc1 ibias range clk rst_n ready vdd vddio 0 lpf"
             set core xdut.xcore
         }
         lpf_core {
