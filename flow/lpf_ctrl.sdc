@@ -14,7 +14,9 @@ set_load 0.01 [get_ports ready]
 # ASYNCHRONOUS INPUTS
 # range_in and rst_n have no clock, so no hold check applies to them. Each is
 # held to one period into its synchroniser (range_in at its first flop, rst_n
-# at the clear pins of the reset pair) to keep its wire short.
+# at the clear pins of the reset pair) to keep its wire short. The zero input
+# delay only hands the ports to the timer, and the max delay sets the bound.
+set_input_delay 0 -clock clk [get_ports {range_in rst_n}]
 set_max_delay 50 -ignore_clock_latency -from [get_ports {range_in rst_n}]
 set_false_path -hold -from [get_ports {range_in rst_n}]
 
