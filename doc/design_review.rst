@@ -72,19 +72,25 @@ First review
      - No row catches it
      - READY held low for at least 100 us after reset, and RST_N held low until
        both supplies are up.
-     - Waits for lpf_ctrl. Listed in ``signoff/pending``.
+     - ``logic`` (Icarus, RTL and model): both supply orders with a 50 us gap,
+       RST_N released after both supplies, READY never high before 100 us
+       and the model settled within 1 % when READY rises. ``start`` runs
+       the routed lpf_ctrl with RST_N held low until both supplies are up.
    * - R8
      - SEL followed the raw RANGE pin while READY followed a synchroniser, so
        short RANGE pulses moved the switches without READY falling.
      - Would fail logic_bench
      - SEL decoded from the synchroniser's last flop.
-     - Waits for lpf_ctrl and its Icarus bench. Listed in ``signoff/pending``.
+     - ``logic``: RANGE toggled just after a clock edge and as pulses shorter
+       than a period at 20 MHz and 1 MHz, READY falling on the edge where SEL
+       moves and low for the count after every change of SEL. The planted
+       fault ``tests/faults/sel_from_first_flop.patch`` fails logic_bench.
    * - R9
      - A routed control netlist and a 10 MHz clock in every bench put one thd
        run near 29 minutes.
      - Blocks the run-time budget
      - Row benches run lpf_core with kit inverters on SEL. Only ``func`` and
-       ``start`` run the whole lpf.
+       ``start`` run the whole lpf with the routed lpf_ctrl, and ``supply`` takes its idle current too.
      - Bench times at tt in ``doc/design_notes.rst``.
 
 Second review
@@ -121,7 +127,9 @@ Second review
        100 kHz range, 100 after a change to the 400 kHz range), READY's delays
        checked at 20 MHz, and CLK stopped in ``func`` and ``start`` once the
        range is latched.
-     - Waits for lpf_ctrl. Listed in ``signoff/pending``.
+     - ``logic`` checks the counts and the delays at 20 MHz and at 1 MHz.
+       ``func``, ``start`` and ``supply`` run the routed lpf_ctrl with eight
+       CLK edges at 20 MHz after RST_N rises, then CLK stopped.
 
 Changes to the plan
 -------------------
