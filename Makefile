@@ -86,9 +86,9 @@ crossings: netlists extracted
 
 # Datasheet runs and plots, outside CI (matplotlib for the plots)
 DATASHEET = build/signoff/datasheet
-datasheet: netlists extracted
+datasheet: netlists extracted sweeps
 	signoff sim $(CONFIG) response noise --corner tt,ss_cold,ff_hot -j3 --out $(DATASHEET)
-	python3 doc/plots/datasheet.py $(DATASHEET) doc/figures
+	python3 doc/plots/datasheet.py $(DATASHEET) build/sweeps doc/figures
 	klayout -zz -r doc/plots/layout.py -rd gds=build/layout/lpf_rmos.gds -rd png=doc/figures/lpf_rmos_layout.png
 
 # Model records outside CI: THD against VC1 and against amplitude at three

@@ -1,6 +1,7 @@
-"""Datasheet plots from the response runs of `make datasheet`.
+"""Datasheet plots from the response runs of `make datasheet` and the model's
+tables of `make sweeps`.
 
-Usage: python3 doc/plots/datasheet.py RUNS FIGURES
+Usage: python3 doc/plots/datasheet.py RUNS SWEEPS FIGURES
 """
 import os
 import sys
@@ -71,13 +72,44 @@ def tuning(runs, figures):
     figure.savefig(os.path.join(figures, "f3db_vc1.png"))
 
 
+def sweep_file(sweeps, corner, name):
+    path = os.path.join(sweeps, corner, name)
+    if not os.path.exists(path):
+        raise SystemExit(f"missing model table {path}: run make sweeps")
+    return path
+
+
+def distortion(sweeps, figures):
+    figure, (by_vc1, by_amplitude) = plt.subplots(1, 2, figsize=(8.0, 3.6), dpi=100)
+    for range_name in RANGES:
+        for corner in CORNERS:
+            label = f"{range_name}, {corner}"
+            rows = table(sweep_file(sweeps, corner, f"thd_vc1_{range_name}.txt"))
+            rows.sort()
+            by_vc1.plot([row[0] for row in rows], [row[1] for row in rows], marker=".", label=label)
+            rows = table(sweep_file(sweeps, corner, f"thd_amplitude_{range_name}.txt"))
+            rows.sort()
+            by_amplitude.plot([row[0] for row in rows], [row[1] for row in rows], marker=".", label=label)
+    by_vc1.set_xlabel("VC1 (V)")
+    by_vc1.set_title("THD at 0.8 Vpp, tone at f0/10 (model)", fontsize=9)
+    by_amplitude.set_xlabel("Amplitude (Vpp differential)")
+    by_amplitude.set_title("THD at the tuned VC1, tone at f0/10 (model)", fontsize=9)
+    for axes in (by_vc1, by_amplitude):
+        axes.set_ylabel("THD (dB)")
+        axes.grid(True, alpha=0.3)
+    by_amplitude.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(os.path.join(figures, "thd_model.png"))
+
+
 def main():
-    if len(sys.argv) != 3:
+    if len(sys.argv) != 4:
         raise SystemExit(__doc__)
-    runs, figures = sys.argv[1:]
+    runs, sweeps, figures = sys.argv[1:]
     os.makedirs(figures, exist_ok=True)
     response(runs, figures)
     tuning(runs, figures)
+    distortion(sweeps, figures)
 
 
 if __name__ == "__main__":
