@@ -365,35 +365,36 @@ OTAs.
 Run time
 --------
 
-The whole ``signoff run signoff/lpf.toml`` on 8 cores, with the two passives
-crossings held as corners and the planted OTA fault, took 3 min 35 s of wall
-time and 20.6 CPU minutes. ``signoff run signoff/lpf_rmos.toml`` took 12 s.
-Before the parallel units of lpf_rmos were merged, the whole run on the locked
-corners alone took 34 min 54 s and 237 CPU minutes. The testbenches at tt, all
-eight started together, each from ``signoff sim signoff/lpf.toml BENCH
---corner tt -j1`` (offset and hd2 with two samples):
+Before lpf_ctrl went into the filter, the whole ``signoff run
+signoff/lpf.toml`` on 8 cores took 3 min 35 s of wall time and 20.6 CPU
+minutes, and ``start`` took 45 s and ``func`` 29 s at tt. With lpf_ctrl the
+figures of the last whole run are in the table below the notes.
 
-.. list-table::
-   :header-rows: 1
+- The routed lpf_ctrl has 1496 transistors against about 400 in the rest of
+  the filter, and it costs about 6 ms of every Newton iteration against
+  1.2 ms for the rest. A 20 us stretch of the 100 kHz ``func`` transient took
+  33 s with it and 1 s with kit inverters in its place. The first ``func``
+  with lpf_ctrl took 4 min 9 s at tt and ``start`` would have taken longer.
+  We made three changes:
 
-   * - Testbench
-     - Time
-   * - start (seven cases)
-     - 45 s
-   * - stab
-     - 33 s
-   * - func
-     - 29 s
-   * - hd2
-     - 15 s a sample
-   * - thd
-     - 13 s
-   * - supply
-     - 12 s
-   * - tune
-     - 10 s
-   * - offset
-     - 5 s a sample
+  - KLU in the transients of ``func`` and ``start``, which took a 12 us
+    stretch from 27.9 s to 16.5 s.
+  - CLK at 20 MHz instead of 1 MHz for the eight edges that latch the range,
+    so the tones settle 8 us earlier.
+  - 16 points a period of the 4 f0 tone in ``func`` instead of 32. The
+    trapezoidal warping is corrected in the ideal response, and the 4 f0
+    gains at tt moved by 0.015 dB.
+
+  ``func`` then took 86 s at tt. A fourth try, Gear integration in ``start``,
+  made the first case slower (69 s against 48 s) and was dropped. ``start``
+  still takes 7 min 5 s at tt: its slowest case, the 1 ms ramps with the core
+  supply first, takes 2 min 32 s alone, and its seven cases make about 25,000
+  Newton iterations. Meeting 2 minutes would take most of lpf_ctrl's devices
+  out of the transient, so the figure stays listed in ``signoff/pending``.
+- ``offset`` needs an operating point in the 400 kHz range, which lpf_ctrl's
+  flops can't hold, so it runs lpf_core with kit inverters on SEL_LO and
+  SEL_HI, as the VC1 searches do. ``supply`` takes the idle current of the
+  whole lpf, with lpf_ctrl latched and CLK stopped.
 
 Layout
 ------

@@ -20,7 +20,7 @@ def table(path):
     rows = []
     with open(path) as handle:
         for line in handle:
-            if line.strip():
+            if line.strip() and not line.lstrip().startswith("#"):
                 rows.append([float(word) for word in line.split()])
     if not rows:
         raise SystemExit(f"{path} holds no data")

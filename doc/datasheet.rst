@@ -1,0 +1,235 @@
+reetune-lpf datasheet
+=====================
+
+reetune-lpf is a fully differential second-order Butterworth low-pass filter
+on SKY130, placed in front of the droop-sensing ADC of a processor's supply
+monitor. It is a Tow-Thomas loop of two integrators, damped at the second,
+whose four resistors are sub-threshold R-MOSFET composites (Worapishet and
+Khumsat, "Analysis and Design of Sub-Threshold R-MOSFET Tunable Resistor",
+IEICE Transactions on Electronics, vol. E92-C, sections 2.2 and 2.3). The pin
+VC1 tunes the corner, and a replica bias holds the composites' auxiliary gate
+VC2 so that their cubic terms cancel over process and temperature. RANGE
+selects a 100 kHz or a 400 kHz corner through lpf_ctrl, which synchronises
+the pin, moves the range switches and holds READY low while the filter
+settles. The signal path runs from the 1.2 V core supply, and the tuning
+gates, replica, range switches and lpf_ctrl from the 1.8 V I/O supply. Nothing
+is trimmed.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Pin
+     - Domain
+     - Function
+   * - VDD, VSS
+     - 1.1 to 1.3 V
+     - Core supply and ground
+   * - VDDIO
+     - 1.62 to 1.98 V
+     - Tuning gates, replica, range switches and lpf_ctrl
+   * - INP, INN
+     - analog
+     - Input, common mode 0.45 V, up to 0.8 Vpp differential
+   * - OUTP, OUTN
+     - analog
+     - Output, common mode 0.45 V, drives 2 pF per side
+   * - VCM
+     - analog
+     - 0.45 V common-mode reference, sinks the replica current (25 nA)
+   * - VC1
+     - 0.9 to 1.7 V
+     - Corner tuning, gates only
+   * - IBIAS
+     - analog
+     - 10 uA reference current, sunk by the bias block
+   * - RANGE
+     - VDDIO logic
+     - 0 selects 100 kHz, 1 selects 400 kHz, asynchronous
+   * - CLK
+     - VDDIO logic
+     - 1 to 20 MHz. It may be stopped once READY is high.
+   * - RST_N
+     - VDDIO logic
+     - Active-low reset, asserted asynchronously and released on CLK
+   * - READY
+     - VDDIO logic
+     - High once the filter has settled after reset or a range change
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typical
+     - Max
+   * - Core supply VDD
+     - 1.1 V
+     - 1.2 V
+     - 1.3 V
+   * - I/O supply VDDIO
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Temperature
+     - 0 C
+     - 27 C
+     - 70 C
+   * - CLK
+     - 1 MHz
+     - 
+     - 20 MHz
+   * - Source impedance at INP, INN
+     - 
+     - 200 Ohm
+     - 
+
+The gain includes an error of Rs / Rin, 0.09 % in the 100 kHz range and
+0.36 % in the 400 kHz range at 200 Ohm.
+
+Control
+-------
+
+RANGE passes a two-flop synchroniser, and a level is selected only once two
+synchronised samples agree, so a pulse shorter than a clock period never
+reaches the switches. SEL_LO and SEL_HI move, and READY falls, on the fourth
+CLK edge after RANGE changes. READY then stays low for a count of CLK periods
+sized for 20 MHz. At a slower CLK the waits only grow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - READY low for
+     - At 20 MHz
+   * - Release of RST_N
+     - 2000 clocks
+     - 100 us, the start-up bound
+   * - Change into the 100 kHz range
+     - 400 clocks
+     - 20 us
+   * - Change into the 400 kHz range
+     - 100 clocks
+     - 5 us
+
+A change that arrives while a longer wait runs keeps the longer wait. The
+system must hold RST_N low until both supplies are up, because READY counts
+from the release of RST_N. While RST_N is low the 100 kHz network is
+selected.
+
+Performance
+-----------
+
+Every row below comes from one ``signoff run signoff/lpf.toml`` made by
+``.ci/run`` on a clean clone (its ``spec/values.csv``). Rows marked
+transistors simulate the extracted lpf_rmos (its parallel units merged) with
+the schematics of lpf_ota1, lpf_ota2, lpf_vc2 and lpf_bias, and ``func``,
+``start`` and ``supply`` add lpf_ctrl as routed by the stock OpenROAD flow.
+Min and max run over the locked corners tt, ss_cold and ff_hot and the
+project's two passives crossings, and typical is the worst figure at tt.
+Mismatch rows use 30 fixed-seed samples at tt. The model row compares the
+real-number model with the transistors at the same corner and VC1. The logic
+rows simulate the RTL and the model in Icarus, and the flow rows come from
+the routed lpf_ctrl at the slow and fast Liberty corners with a 5 % derate.
+
+.. include:: datasheet_rows.rst
+
+The scaling row of lpf_rmos (R_eff of the 100 kHz network four times that of
+the 400 kHz network within 2 %) can't be run by signoff and is listed in
+``signoff/pending``. ``make scaling`` runs the same deck on the extracted
+layout and gives 0.126 %, 0.149 % and 0.103 % at tt, ss_cold and ff_hot.
+
+Curves
+------
+
+The response and tuning curves come from ``make datasheet`` (benches
+``response`` and ``noise`` at tt, ss_cold and ff_hot), which simulates
+lpf_core with the extracted lpf_rmos and the schematic OTAs, replica and bias.
+
+.. figure:: figures/response.png
+
+   Differential response at the tuned VC1, both ranges, three corners.
+
+.. figure:: figures/f3db_vc1.png
+
+   -3 dB frequency against VC1, both ranges, three corners.
+
+The distortion curves are the model's, from ``make sweeps``, with the tone at
+f0/10. Each curve was checked at one point, the tuned VC1 and 0.8 Vpp, against
+the ``thd`` bench on transistors. The model minus the transistors was -0.2 to
++6.3 dB there (``doc/model.rst``), so the curves show trends, and the
+transistor rows above are the figures that count.
+
+.. figure:: figures/thd_model.png
+
+   THD against VC1 and against amplitude (model).
+
+.. figure:: figures/lpf_rmos_layout.png
+
+   lpf_rmos as drawn by ``layout/lpf_rmos.tcl``.
+
+Noise
+-----
+
+The figures below are an estimate from the ``noise`` bench, integrated from
+100 Hz to 10 f0 at the tuned VC1. ngspice's ``.noise`` gives the OTAs and every
+MOS channel. The kit's res_high_po resistors are silent in ngspice, so each
+composite is added by hand at its Nyquist noise seen from its summing node,
+4kT r / R_T, with R_T and r taken from an AC run of one lpf_rmos. That term
+holds the composites' channels too, so the total is high by at most their
+share. The SNR is taken against 0.8 Vpp differential.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - .noise (uV rms)
+     - Composites (uV rms)
+     - Total (uV rms)
+     - SNR (dB)
+   * - tt, 100 kHz
+     - 115.7
+     - 106.5
+     - 157.3
+     - 65.1
+   * - tt, 400 kHz
+     - 149.6
+     - 104.6
+     - 182.6
+     - 63.8
+   * - ss_cold, 100 kHz
+     - 113.3
+     - 99.1
+     - 150.5
+     - 65.5
+   * - ss_cold, 400 kHz
+     - 154.7
+     - 96.2
+     - 182.1
+     - 63.8
+   * - ff_hot, 100 kHz
+     - 122.4
+     - 115.0
+     - 168.0
+     - 64.5
+   * - ff_hot, 400 kHz
+     - 154.4
+     - 113.8
+     - 191.8
+     - 63.4
+
+Known limits
+------------
+
+- The loaded GBW of both OTAs stays below the plan's 40 MHz (18.5 MHz for
+  lpf_ota1 at ss_cold), and lpf_ota1's loaded gain is 57.9 dB against a 60 dB
+  aim at ff_hot. Every function row is met with them.
+- The ``start`` bench takes about 7 minutes a corner with lpf_ctrl in its
+  seven transients, over the 2 minutes a bench may take.
+- Both are listed in ``signoff/pending``.
