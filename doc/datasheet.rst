@@ -231,5 +231,6 @@ Known limits
   lpf_ota1 at ss_cold), and lpf_ota1's loaded gain is 57.9 dB against a 60 dB
   aim at ff_hot. Every function row is met with them.
 - The ``start`` bench takes about 7 minutes a corner with lpf_ctrl in its
-  seven transients, over the 2 minutes a bench may take.
+  seven transients, over the 2 minutes a bench may take, and the whole
+  sign-off run takes 23 minutes on 8 cores against 20.
 - Both are listed in ``signoff/pending``.

@@ -367,8 +367,34 @@ Run time
 
 Before lpf_ctrl went into the filter, the whole ``signoff run
 signoff/lpf.toml`` on 8 cores took 3 min 35 s of wall time and 20.6 CPU
-minutes, and ``start`` took 45 s and ``func`` 29 s at tt. With lpf_ctrl the
-figures of the last whole run are in the table below the notes.
+minutes, and ``start`` took 45 s and ``func`` 29 s at tt. With lpf_ctrl, the
+whole run of ``.ci/run`` on a clean clone took 16 min 50 s for the rows and
+6 min 13 s for the three planted faults, 23 min 3 s in all against the
+20 minutes that the run may take, and ``.ci/run`` took 25 min 20 s. The
+benches' times in that run, read from their run folders with eight benches
+sharing the cores, were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Time a corner
+   * - start (seven cases)
+     - 7 min 28 s to 14 min 31 s (10 min 28 s at tt)
+   * - func
+     - 1 min 54 s to 2 min 26 s
+   * - supply
+     - 2 min 0 s
+   * - flow
+     - 1 min 53 s
+   * - logic
+     - 53 s
+   * - stab
+     - 20 to 46 s
+   * - model
+     - 21 to 33 s
+   * - thd
+     - 13 to 16 s
 
 - The routed lpf_ctrl has 1496 transistors against about 400 in the rest of
   the filter, and it costs about 6 ms of every Newton iteration against
