@@ -70,10 +70,11 @@ The datasheet, `doc/datasheet.rst`, gives every row of the specification with
 its least, typical and greatest figure from the last whole `signoff run` of
 `.ci/run`, and says for each whether it comes from the transistors (extracted
 lpf_rmos with schematic OTAs, replica and bias), the model, the RTL or the
-routed lpf_ctrl. That run ends SIGNOFF OPEN: every row of the specification
-is met, and `signoff/pending` lists the OTA bandwidth and gain aims of the
-plan, the run time of the `start` testbench and the scaling row of lpf_rmos,
-which signoff can't run. Nothing here is signed off.
+routed lpf_ctrl. In that run `signoff/lpf.toml` ended SIGNOFF PASS, with
+every row of the specification met, and `signoff/lpf_rmos.toml` ended
+SIGNOFF OPEN on its scaling row, which signoff can't run. `signoff/pending`
+also lists the OTA bandwidth and gain aims of the plan and the run time of the
+`start` testbench and of the whole run (23 minutes on 8 cores against 20).
 
 `signoff run signoff/lpf_rmos.toml` passes DRC, LVS and extraction of the drawn
 lpf_rmos and catches its planted layout fault. `make scaling` stands in for its
