@@ -33,8 +33,8 @@ proc ::lpf::bench::rangeLevel {range} {
 
 # RST_N released at RELEASE, then CLK at 20 MHz for eight edges and stopped
 # low, so that lpf_ctrl latches the range (SEL moves on the sixth edge) and
-# stays quiet for the rest of the run. READY drives one kit inverter. The operating point sees RST_N low, which
-# resets every flop.
+# stays quiet for the rest of the run. READY drives one kit inverter. The
+# operating point sees RST_N low, which resets every flop.
 proc ::lpf::bench::control {release} {
     variable clockPeriod
     variable clockEdges
