@@ -417,6 +417,10 @@ sharing the cores, were:
   supply first, takes 2 min 32 s alone, and its seven cases make about 25,000
   Newton iterations. Meeting 2 minutes would take most of lpf_ctrl's devices
   out of the transient, so the figure stays listed in ``signoff/pending``.
+- Once spice/lpf.spice included the routed lpf_ctrl, the ``model`` bench
+  failed without it, because every testbench's fixture included that file,
+  even for lpf_core. Fix: the fixture includes the file of the top that it
+  simulates.
 - ``offset`` needs an operating point in the 400 kHz range, which lpf_ctrl's
   flops can't hold, so it runs lpf_core with kit inverters on SEL_LO and
   SEL_HI, as the VC1 searches do. ``supply`` takes the idle current of the
