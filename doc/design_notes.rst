@@ -370,7 +370,9 @@ signoff/lpf.toml`` on 8 cores took 3 min 35 s of wall time and 20.6 CPU
 minutes, and ``start`` took 45 s and ``func`` 29 s at tt. With lpf_ctrl, the
 whole run of ``.ci/run`` on a clean clone took 16 min 50 s for the rows and
 6 min 13 s for the three planted faults, 23 min 2 s in all against the
-20 minutes that the run may take, and ``.ci/run`` took 25 min 20 s. The
+20 minutes that the run may take, and ``.ci/run`` took 25 min 20 s. A second
+clean run took 12 min 23 s and 5 min 34 s (17 min 57 s), and ``.ci/run``
+19 min 52 s. The
 benches' times in that run, read from their run folders with eight benches
 sharing the cores, were:
 
