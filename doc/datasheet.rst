@@ -232,5 +232,5 @@ Known limits
   aim at ff_hot. Every function row is met with them.
 - The ``start`` bench takes about 7 minutes a corner with lpf_ctrl in its
   seven transients, over the 2 minutes a bench may take, and the whole
-  sign-off run takes 23 minutes on 8 cores against 20.
+  sign-off run took 18 and 23 minutes in two clean runs on 8 cores, against 20.
 - Both are listed in ``signoff/pending``.

@@ -74,7 +74,7 @@ routed lpf_ctrl. In that run `signoff/lpf.toml` ended SIGNOFF PASS, with
 every row of the specification met, and `signoff/lpf_rmos.toml` ended
 SIGNOFF OPEN on its scaling row, which signoff can't run. `signoff/pending`
 also lists the OTA bandwidth and gain aims of the plan and the run time of the
-`start` testbench and of the whole run (23 minutes on 8 cores against 20).
+`start` testbench and of the whole run (18 and 23 minutes in two clean runs on 8 cores, against 20).
 
 `signoff run signoff/lpf_rmos.toml` passes DRC, LVS and extraction of the drawn
 lpf_rmos and catches its planted layout fault. `make scaling` stands in for its
