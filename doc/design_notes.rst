@@ -398,9 +398,9 @@ sharing the cores, were:
    * - thd
      - 13 to 16 s
 
-- The routed lpf_ctrl has 1496 transistors against about 400 in the rest of
-  the filter, and it costs about 6 ms of every Newton iteration against
-  1.2 ms for the rest. A 20 us stretch of the 100 kHz ``func`` transient took
+- The routed lpf_ctrl had 1496 transistors against about 400 in the rest of
+  the filter, and each Newton iteration cost about 7 ms with it and 0.8 ms
+  without it. A 20 us stretch of the 100 kHz ``func`` transient took
   33 s with it and 1 s with kit inverters in its place. The first ``func``
   with lpf_ctrl took 4 min 9 s at tt and ``start`` would have taken longer.
   We made three changes:
@@ -415,10 +415,44 @@ sharing the cores, were:
 
   ``func`` then took 86 s at tt. A fourth try, Gear integration in ``start``,
   made the first case slower (69 s against 48 s) and was dropped. ``start``
-  still takes 7 min 5 s at tt: its slowest case, the 1 ms ramps with the core
-  supply first, takes 2 min 32 s alone, and its seven cases make about 25,000
-  Newton iterations. Meeting 2 minutes would take most of lpf_ctrl's devices
-  out of the transient, so the figure stays listed in ``signoff/pending``.
+  still took 7 min 5 s at tt: its slowest case, the 1 ms ramps with the core
+  supply first, took 2 min 32 s alone.
+- Where the time goes, read from ngspice's ``rusage`` on single cases at tt:
+
+  - The 10 us core-first case made 4520 Newton iterations over 666 time
+    points, about 3300 of them while VDDIO passed 0.35 to 0.8 V, where the
+    logic resolves at up to 40 iterations a time point. lpf_ctrl alone
+    through the same ramp made 4853, nine flops of either kind alone with
+    their reset held made 227, and swapping the tie cell or the two buf_16
+    drivers moved the count by under 10 %, so no single cell causes it.
+  - The 1 ms core-first case made 11,454 iterations in its first
+    millisecond, with VDDIO still at 0. At 0.6 to 1.0 V of VDD the starved
+    OTAs swing their outputs' common mode between 0.03 and 0.75 V, and with
+    RANGE decoded by kit inverters on a 1.8 V source, so that a network is
+    selected throughout, they still stick high near 0.7 V over that stretch.
+    lpf_core with kit inverters makes 13,745 iterations in the whole case in
+    11 s; each iteration costs about 0.8 ms without lpf_ctrl and 7 ms with
+    it.
+  - ngspice's ``bypass``, ``gmin``, ``rshunt``, ``trtol``, ``itl4`` and
+    ``chgtol`` options left the iteration count within 10 % or raised it.
+
+- A fifth try made lpf_ctrl smaller. Yosys's area mapping had chosen gates of
+  drive 2 to 8 (nand2_8, nor2_8, nand4_4 and others) and CTS clkbuf_8. The
+  flow now keeps logic gates of drive 2 and up out (buffers and clock
+  buffers keep every size, for the switch gates), and CTS uses clkbuf_2: 1189
+  transistors in place of 1496, with 34.97 ns of setup slack, 0.158 ns of hold
+  slack and no route violation (``signoff sim signoff/lpf.toml flow``).
+  ``start`` then took 5 min 37 s at tt (with ``func`` beside it for its first
+  70 s), ``func`` 70 s and ``supply`` 44 s, each run alone at tt. The start
+  figure at tt, 15.89 us, and the supply current, 288.2 uA, moved by under
+  0.1 %.
+- The planted lead-resistor fault of integrator 1 ran ``func`` at all five
+  corners after the rows (5 min 33 s). It is now held to ``function_tt``,
+  the same figure and limit at the typical corner alone.
+- ``start`` still misses the 2 minutes of one bench at one corner by a factor
+  of 2.8, and stays in ``signoff/pending``. Meeting it would take the flops
+  of lpf_ctrl out of the power-up cases, or a core whose OTAs stay quiet at
+  0.6 to 1.0 V of VDD.
 - Once spice/lpf.spice included the routed lpf_ctrl, the ``model`` bench
   failed without it, because every testbench's fixture included that file,
   even for lpf_core. Fix: the fixture includes the file of the top that it
