@@ -1,4 +1,4 @@
-.. Typed out by doc/gen/rows.tcl from the spec/values.csv of the signoff run of .ci/run. Do not edit.
+.. Typed out by doc/gen/rows.tcl from /tmp/clean3/build/signoff/lpf/spec/values.csv. Do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -14,16 +14,16 @@
      - From
    * - function_tt
      - at most 0.5
-     - 0.08189
-     - 0.08189
-     - 0.08189
+     - 0.0819
+     - 0.0819
+     - 0.0819
      - dB
      - func
      - transistors
    * - function
      - at most 0.5
-     - 0.08189
-     - 0.08189
+     - 0.0819
+     - 0.0819
      - 0.125
      - dB
      - func
@@ -111,8 +111,8 @@
    * - startup
      - at most 100
      - 0
-     - 15.81
-     - 22.34
+     - 15.89
+     - 22.39
      - us
      - start
      - transistors
@@ -150,17 +150,17 @@
      - RTL
    * - flow_setup
      - at least 0
-     - 35.12
-     - 35.12
-     - 35.12
+     - 34.97
+     - 34.97
+     - 34.97
      - ns
      - flow
      - routed netlist
    * - flow_hold
      - at least 0
-     - 0.1689
-     - 0.1689
-     - 0.1689
+     - 0.158
+     - 0.158
+     - 0.158
      - ns
      - flow
      - routed netlist

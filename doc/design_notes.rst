@@ -449,10 +449,38 @@ sharing the cores, were:
 - The planted lead-resistor fault of integrator 1 ran ``func`` at all five
   corners after the rows (5 min 33 s). It is now held to ``function_tt``,
   the same figure and limit at the typical corner alone.
-- ``start`` still misses the 2 minutes of one bench at one corner by a factor
-  of 2.8, and stays in ``signoff/pending``. Meeting it would take the flops
-  of lpf_ctrl out of the power-up cases, or a core whose OTAs stay quiet at
-  0.6 to 1.0 V of VDD.
+- After these two changes a clean ``.ci/run`` with an empty HOME took
+  11 min 1 s. Its ``signoff run signoff/lpf.toml`` took 9 min 31 s on
+  8 cores (8 min 21 s of rows and 70 s of planted faults) and 40 CPU minutes
+  of benches, within the 20 minutes that the run may take. The benches'
+  times in that run, read from their run folders in the same way, were:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Testbench
+       - Time a corner
+     * - start (seven cases)
+       - 3 min 9 s to 7 min 10 s (4 min 39 s at tt)
+     * - func
+       - 61 to 72 s
+     * - flow
+       - 69 s
+     * - supply
+       - 47 s
+     * - logic
+       - 36 s
+     * - stab
+       - 12 to 28 s
+     * - model
+       - 13 to 20 s
+     * - thd
+       - 4 to 9 s
+
+- ``start`` still misses the 2 minutes of one bench at one corner, by a factor
+  of 2.8 at tt alone, and stays in ``signoff/pending``. Meeting it would take
+  the flops of lpf_ctrl out of the power-up cases, or a core whose OTAs stay
+  quiet at 0.6 to 1.0 V of VDD.
 - Once spice/lpf.spice included the routed lpf_ctrl, the ``model`` bench
   failed without it, because every testbench's fixture included that file,
   even for lpf_core. Fix: the fixture includes the file of the top that it
