@@ -14,29 +14,9 @@ export ABC_AREA = 1
 # The filter's testbenches simulate every transistor of this block, so logic
 # gates stay at drive 1: at 50 ns the clock leaves plenty of slack. Buffers
 # and clock buffers keep every size, for the switch gates and the clock tree.
-export DONT_USE_CELLS += \
-    sky130_fd_sc_hd__a*_2 sky130_fd_sc_hd__a*_4 sky130_fd_sc_hd__a*_6 \
-    sky130_fd_sc_hd__a*_8 sky130_fd_sc_hd__a*_12 sky130_fd_sc_hd__a*_16 \
-    sky130_fd_sc_hd__o*_2 sky130_fd_sc_hd__o*_4 sky130_fd_sc_hd__o*_6 \
-    sky130_fd_sc_hd__o*_8 sky130_fd_sc_hd__o*_12 sky130_fd_sc_hd__o*_16 \
-    sky130_fd_sc_hd__nand*_2 sky130_fd_sc_hd__nand*_4 sky130_fd_sc_hd__nand*_6 \
-    sky130_fd_sc_hd__nand*_8 sky130_fd_sc_hd__nand*_12 sky130_fd_sc_hd__nand*_16 \
-    sky130_fd_sc_hd__nor*_2 sky130_fd_sc_hd__nor*_4 sky130_fd_sc_hd__nor*_6 \
-    sky130_fd_sc_hd__nor*_8 sky130_fd_sc_hd__nor*_12 sky130_fd_sc_hd__nor*_16 \
-    sky130_fd_sc_hd__x*_2 sky130_fd_sc_hd__x*_4 sky130_fd_sc_hd__x*_6 \
-    sky130_fd_sc_hd__x*_8 sky130_fd_sc_hd__x*_12 sky130_fd_sc_hd__x*_16 \
-    sky130_fd_sc_hd__inv*_2 sky130_fd_sc_hd__inv*_4 sky130_fd_sc_hd__inv*_6 \
-    sky130_fd_sc_hd__inv*_8 sky130_fd_sc_hd__inv*_12 sky130_fd_sc_hd__inv*_16 \
-    sky130_fd_sc_hd__ha*_2 sky130_fd_sc_hd__ha*_4 sky130_fd_sc_hd__ha*_6 \
-    sky130_fd_sc_hd__ha*_8 sky130_fd_sc_hd__ha*_12 sky130_fd_sc_hd__ha*_16 \
-    sky130_fd_sc_hd__fa*_2 sky130_fd_sc_hd__fa*_4 sky130_fd_sc_hd__fa*_6 \
-    sky130_fd_sc_hd__fa*_8 sky130_fd_sc_hd__fa*_12 sky130_fd_sc_hd__fa*_16 \
-    sky130_fd_sc_hd__maj3*_2 sky130_fd_sc_hd__maj3*_4 sky130_fd_sc_hd__maj3*_6 \
-    sky130_fd_sc_hd__maj3*_8 sky130_fd_sc_hd__maj3*_12 sky130_fd_sc_hd__maj3*_16 \
-    sky130_fd_sc_hd__mux*_2 sky130_fd_sc_hd__mux*_4 sky130_fd_sc_hd__mux*_6 \
-    sky130_fd_sc_hd__mux*_8 sky130_fd_sc_hd__mux*_12 sky130_fd_sc_hd__mux*_16 \
-    sky130_fd_sc_hd__df*_2 sky130_fd_sc_hd__df*_4 sky130_fd_sc_hd__df*_6 \
-    sky130_fd_sc_hd__df*_8 sky130_fd_sc_hd__df*_12 sky130_fd_sc_hd__df*_16
+# The resizer still gives the flop behind SEL_HI drive 2.
+SMALL_ONLY = a o nand nor x inv ha fa maj3 mux df
+export DONT_USE_CELLS += $(foreach kind,$(SMALL_ONLY),$(foreach drive,2 4 6 8 12 16,sky130_fd_sc_hd__$(kind)*_$(drive)))
 
 # Twenty flops at 20 MHz need no more than a drive-2 clock buffer.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
