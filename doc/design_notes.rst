@@ -417,7 +417,9 @@ sharing the cores, were:
   made the first case slower (69 s against 48 s) and was dropped. ``start``
   still took 7 min 5 s at tt: its slowest case, the 1 ms ramps with the core
   supply first, took 2 min 32 s alone.
-- Where the time goes, read from ngspice's ``rusage`` on single cases at tt:
+- Where the time goes, read from ngspice's ``rusage`` on single cases of the
+  ``start`` decks at tt (same transistors), some cut short or with parts
+  swapped out as named:
 
   - The 10 us core-first case made 4520 Newton iterations over 666 time
     points, about 3300 of them while VDDIO passed 0.35 to 0.8 V, where the
@@ -443,9 +445,10 @@ sharing the cores, were:
   transistors in place of 1496, with 34.97 ns of setup slack, 0.158 ns of hold
   slack and no route violation (``signoff sim signoff/lpf.toml flow``).
   ``start`` then took 5 min 37 s at tt (with ``func`` beside it for its first
-  70 s), ``func`` 70 s and ``supply`` 44 s, each run alone at tt. The start
-  figure at tt, 15.89 us, and the supply current, 288.2 uA, moved by under
-  0.1 %.
+  70 s), ``func`` 70 s and ``supply`` 44 s, each run alone at tt with
+  ``signoff sim`` (transistors: extracted lpf_rmos, schematic OTAs, replica
+  and bias, routed lpf_ctrl). The start figure at tt moved from 15.81 to
+  15.89 us, and the supply current stayed at 288.2 uA.
 - The planted lead-resistor fault of integrator 1 ran ``func`` at all five
   corners after the rows (5 min 33 s). It is now held to ``function_tt``,
   the same figure and limit at the typical corner alone.
