@@ -429,9 +429,10 @@ sharing the cores, were:
     drivers moved the count by under 10 %, so no single cell causes it.
   - The 1 ms core-first case made 11,454 iterations in its first
     millisecond, with VDDIO still at 0. At 0.6 to 1.0 V of VDD the starved
-    OTAs swing their outputs' common mode between 0.03 and 0.75 V, and with
-    RANGE decoded by kit inverters on a 1.8 V source, so that a network is
-    selected throughout, they still stick high near 0.7 V over that stretch.
+    OTAs swing their outputs' common mode between 0.03 and 0.75 V. In a
+    scratch deck of lpf_core with SEL_LO held at 1.8 V by a source, so that
+    a network is selected throughout, they still stuck high near 0.7 V over
+    that stretch.
     lpf_core with kit inverters makes 13,745 iterations in the whole case in
     11 s; each iteration costs about 0.8 ms without lpf_ctrl and 7 ms with
     it.
