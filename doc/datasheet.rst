@@ -230,8 +230,8 @@ Known limits
 - The loaded GBW of both OTAs stays below the plan's 40 MHz (18.5 MHz for
   lpf_ota1 at ss_cold), and lpf_ota1's loaded gain is 57.9 dB against a 60 dB
   aim at ff_hot. Every function row is met with them.
-- The ``start`` bench took 3 min 9 s to 7 min 10 s a corner in the last clean
-  run, with lpf_ctrl in its seven transients, over the 2 minutes a bench may
-  take. The whole sign-off run took 9 min 31 s on 8 cores, within its
-  20 minutes.
+- The ``start`` bench took 3 min 9 s to 11 min 18 s a corner in two clean
+  runs, with lpf_ctrl in its seven transients, over the 2 minutes a bench may
+  take. The whole sign-off run took 9 min 31 s and 15 min 14 s on 8 cores,
+  within its 20 minutes.
 - Both are listed in ``signoff/pending``.

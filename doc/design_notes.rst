@@ -481,6 +481,15 @@ sharing the cores, were:
      * - thd
        - 4 to 9 s
 
+  A second clean ``.ci/run`` of the same design, after only a rewrite of the
+  flow's list of kept-out gates that routes the same netlist, took
+  17 min 17 s, and its ``signoff run signoff/lpf.toml`` 15 min 14 s
+  (12 min 56 s of rows and 2 min 18 s of planted faults) with 59 CPU minutes
+  of benches. ``start`` took 4 min 35 s to 11 min 18 s a corner there
+  (6 min 45 s at tt), ``func`` 80 to 98 s, ``flow`` 102 s, ``supply`` 64 s
+  and ``logic`` 52 s: the same work ran about 1.5 times slower on the
+  shared machine.
+
 - ``start`` still misses the 2 minutes of one bench at one corner, by a factor
   of 2.8 at tt alone, and stays in ``signoff/pending``. Meeting it would take
   the flops of lpf_ctrl out of the power-up cases, or a core whose OTAs stay

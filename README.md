@@ -74,8 +74,8 @@ routed lpf_ctrl. In that run `signoff/lpf.toml` ended SIGNOFF PASS, with
 every row of the specification met, and `signoff/lpf_rmos.toml` ended
 SIGNOFF OPEN on its scaling row, which signoff can't run. `signoff/pending`
 also lists the OTA bandwidth and gain aims of the plan and the run time of the
-`start` testbench (3 min 9 s to 7 min 10 s a corner in the last clean run, against 2 minutes). The whole
-`signoff run signoff/lpf.toml` took 9 min 31 s on 8 cores in that run, against 20 minutes.
+`start` testbench (3 min 9 s to 11 min 18 s a corner in two clean runs, against 2 minutes). The whole
+`signoff run signoff/lpf.toml` took 9 min 31 s and 15 min 14 s on 8 cores in those runs, against 20 minutes.
 
 `signoff run signoff/lpf_rmos.toml` passes DRC, LVS and extraction of the drawn
 lpf_rmos and catches its planted layout fault. `make scaling` stands in for its
