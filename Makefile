@@ -4,7 +4,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CORNERS = tt ss_cold ff_hot
 CONFIG = signoff/lpf.toml
 
-.PHONY: all netlists layout extracted ctrl flow scaling sim test unit signoff fit op crossings datasheet sweeps clean
+.PHONY: all netlists layout extracted ctrl flow sim test unit signoff fit op crossings datasheet sweeps clean
 
 all: netlists layout extracted ctrl
 
@@ -62,11 +62,7 @@ signoff: netlists layout extracted
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-# Stands in for the scaling row of signoff/lpf_rmos.toml, which signoff can't run (see signoff/pending).
-scaling: netlists layout
-	tclsh benches/scaling_check.tcl
-
-test: unit scaling signoff
+test: unit signoff
 
 fit: netlists
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) fit --corner $$corner || exit 1; done

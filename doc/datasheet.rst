@@ -141,9 +141,9 @@ the routed lpf_ctrl at the slow and fast Liberty corners with a 5 % derate.
 .. include:: datasheet_rows.rst
 
 The scaling row of lpf_rmos (R_eff of the 100 kHz network four times that of
-the 400 kHz network within 2 %) can't be run by signoff and is listed in
-``signoff/pending``. ``make scaling`` runs the same deck on the extracted
-layout and gives 0.126 %, 0.149 % and 0.103 % at tt, ss_cold and ff_hot.
+the 400 kHz network within 2 %) comes from ``signoff run
+signoff/lpf_rmos.toml`` on the extracted layout: 0.126 %, 0.149 % and 0.103 %
+at tt, ss_cold and ff_hot.
 
 Curves
 ------

@@ -507,7 +507,7 @@ Layout
 ------
 
 The figures in this section come from ``signoff run signoff/lpf_rmos.toml``
-and ``make scaling`` on the extracted layout.
+on the extracted layout.
 
 - The first DRC run gave 522 errors, all LU.2 (n diffusion more than 15 um
   from a tap), because the guard ring was the only tap. Fix: a tap strip under
@@ -521,10 +521,9 @@ and ``make scaling`` on the extracted layout.
 - When the Magic script failed, the last GDS stayed in place, LVS passed on
   it, and the planted layout fault was missed. Fix: the make rule deletes the
   GDS before Magic runs.
-- signoff refuses the scaling deck because it never uses {vdd} and asks for a
-  reason in the row. lpf_rmos has no core supply and the locked row has no
-  reason, so the row is listed with a 'tool:' reason and ``make scaling``
-  runs the same deck on the extracted netlist with plain ngspice.
+- signoff refused the scaling deck because it never uses {vdd}, and asked for
+  a reason in the row, which was locked without one. The locked row now gives
+  the reason (lpf_rmos has no core supply), and signoff runs it.
 
 Control logic
 -------------

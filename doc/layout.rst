@@ -93,10 +93,8 @@ cell.
 Results
 -------
 
-The DRC, LVS, extraction and fault figures are from ``signoff run
-signoff/lpf_rmos.toml`` on the extracted layout. That run ends SIGNOFF OPEN,
-because signoff refuses the scaling deck (see below), and the scaling figures
-come from ``make scaling`` instead.
+The DRC, LVS, extraction, scaling and fault figures are from ``signoff run
+signoff/lpf_rmos.toml`` on the extracted layout, which ends SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -146,16 +144,12 @@ drives lpf_rmos alone through 200 Ohm per side, with VC1 = 1.05 V through
 10 kOhm, VC2 = 1.0 V through 20 kOhm, VCM through 500 Ohm and the summing
 nodes held at 0.45 V.
 
-signoff refuses this deck because it never uses the corner's core supply
-{vdd}, and asks for a reason in the row. lpf_rmos has no core supply, and the
-row is locked without a reason, so the row is listed in ``signoff/pending``
-with a reason that starts with 'tool:'. ``make scaling``
-(``benches/scaling_check.tcl``) stands in. It extracts the layout with
-``signoff extract`` and runs the same deck with plain ngspice at the three
-locked corners, on the kit's models for each corner, and fails above 2 %. The
-schematic column was made with ``signoff sim signoff/lpf_rmos.toml scaling
---corner C --schematic`` on an earlier copy of the deck that named {vdd} in a
-parameter that nothing used. The circuit and sources were the same.
+The row carries the reason that lpf_rmos has no core supply, so signoff runs
+the deck at the three locked corners, where the corners differ in process,
+temperature, passives and VDDIO. The schematic column was made with
+``signoff sim signoff/lpf_rmos.toml scaling --corner C --schematic`` on an
+earlier copy of the deck that named {vdd} in a parameter that nothing used.
+The circuit and sources were the same.
 
 .. list-table::
    :header-rows: 1
@@ -225,7 +219,4 @@ Notes
 - Four composites at this size take 0.082 mm2, well over the 0.02 mm2 that the
   area budget gives the filter's resistors. The resistor rows alone take about
   half of the cell.
-- ``benches/scaling.sp`` names the corner's core supply in a parameter that
-  nothing uses, because lpf_rmos has no VDD pin and sign-off refuses a deck
-  that ignores a supply the corners set unless the row gives a reason.
 - Density and antenna rules are not run on this cell.

@@ -78,9 +78,8 @@ also lists the OTA bandwidth and gain aims of the plan and the run time of the
 `signoff run signoff/lpf.toml` took 9 min 31 s and 15 min 14 s on 8 cores in those runs, against 20 minutes.
 
 `signoff run signoff/lpf_rmos.toml` passes DRC, LVS and extraction of the drawn
-lpf_rmos and catches its planted layout fault. `make scaling` stands in for its
-scaling row (0.126 %, 0.149 % and 0.103 % at tt, ss_cold and ff_hot against
-2 %, extracted).
+lpf_rmos, its scaling row (0.126 %, 0.149 % and 0.103 % at tt, ss_cold and
+ff_hot against 2 %, extracted) and catches its planted layout fault.
 
 ## Tools and commands
 
@@ -96,8 +95,7 @@ means that every failure is listed in `signoff/pending`.
 |---|---|
 | `make` | Netlists the xschem leaves into `build/xschem`, draws lpf_rmos into `build/layout`, extracts it into `build/extracted`, and takes lpf_ctrl through the stock flow into `build/flow` and as kit cells into `build/logic/lpf_ctrl.spice` |
 | `make sim` | The main job: the `func` testbench at tt, printing the gain at f0/10, f0 and 4 f0 in both ranges |
-| `make test` | The tcltest suite, `make scaling`, then `signoff run` on each configuration in `signoff/` |
-| `make scaling` | The scaling row of lpf_rmos on its extracted layout at tt, ss_cold and ff_hot, with plain ngspice (signoff can't run that deck, see `signoff/pending`) |
+| `make test` | The tcltest suite, then `signoff run` on each configuration in `signoff/` |
 | `make crossings` | tune, stab, start (10 us ramps) and thd (100 kHz range) at the five crossings of `signoff/crossings/lpf_crossings.toml`, outside CI |
 | `make fit` | The composite's unit-pair fit at tt, ss_cold and ff_hot |
 | `make sweeps` | The model's THD against VC1 and against amplitude at three corners, each checked at one point against the `thd` testbench, outside CI |
