@@ -541,7 +541,7 @@ Figures from ``signoff sim signoff/lpf.toml rmos --corner C``, schematic: one
 lpf_rmos with lpf_vc2, 200 Ohm per side from the drive, summing nodes held at
 0.45 V. The testbench searches VC1 for the corner's target R_eff (AC, 1 kHz),
 then takes THD of the summing-node current over two periods at 0.8 Vpp
-differential, tone at one tenth of the corner. R_eff at the .param VC1 of
+differential, tone at one tenth of f0. R_eff at the .param VC1 of
 1.10 V is 233.2 kOhm (100 kHz) and 58.31 kOhm (400 kHz) at tt, a ratio of 4.00.
 
 .. list-table::

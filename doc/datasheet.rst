@@ -7,9 +7,9 @@ monitor. It is a Tow-Thomas loop of two integrators, damped at the second,
 whose four resistors are sub-threshold R-MOSFET composites (Worapishet and
 Khumsat, "Analysis and Design of Sub-Threshold R-MOSFET Tunable Resistor",
 IEICE Transactions on Electronics, vol. E92-C, sections 2.2 and 2.3). The pin
-VC1 tunes the corner, and a replica bias holds the composites' auxiliary gate
+VC1 tunes the -3 dB frequency f0, and a replica bias holds the composites' auxiliary gate
 VC2 so that their cubic terms cancel over process and temperature. RANGE
-selects a 100 kHz or a 400 kHz corner through lpf_ctrl, which synchronises
+selects an f0 of 100 kHz or 400 kHz through lpf_ctrl, which synchronises
 the pin, moves the range switches and holds READY low while the filter
 settles. The signal path runs from the 1.2 V core supply, and the tuning
 gates, replica, range switches and lpf_ctrl from the 1.8 V I/O supply. Nothing
@@ -42,7 +42,7 @@ Pins
      - 0.45 V common-mode reference, sinks the replica current (25 nA)
    * - VC1
      - 0.9 to 1.7 V
-     - Corner tuning, gates only
+     - Tuning of f0, gates only
    * - IBIAS
      - analog
      - 10 uA reference current, sunk by the bias block
@@ -227,7 +227,7 @@ share. The SNR is taken against 0.8 Vpp differential.
 Known limits
 ------------
 
-- The loaded GBW of both OTAs stays below the plan's 40 MHz (18.5 MHz for
+- The loaded GBW of both OTAs stays below the architecture's 40 MHz budget (18.5 MHz for
   lpf_ota1 at ss_cold), and lpf_ota1's loaded gain is 57.9 dB against a 60 dB
   aim at ff_hot. Every function row is met with them.
 - The ``start`` bench took 3 min 9 s to 11 min 18 s a corner in two clean

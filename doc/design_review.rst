@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation against the specification
-and its locked limits, before any circuit was drawn. Every case below was worked
-through to a failure of the plan as it then stood. The plan now carries the fix,
-and the last column names the run that covers it. No limit was eased.
+The architecture was reviewed by reading and hand calculation against the
+specification and its locked limits, before any circuit was drawn. Every case
+below was worked through to a failure of the architecture as it then stood.
+The architecture now carries the fix, and the last column names the run that
+covers it. No limit was eased.
 
 First review
 ------------
@@ -131,15 +132,15 @@ Second review
        ``func``, ``start`` and ``supply`` run the routed lpf_ctrl with eight
        CLK edges at 20 MHz after RST_N rises, then CLK stopped.
 
-Changes to the plan
--------------------
+Changes to the architecture
+---------------------------
 
-The first whole run showed a fault of the plan itself (C3), and two changes
-were made while the composite was designed (C1 and C2). The plan was changed
-and reviewed again, by reading and hand calculation against the
-specification, the plan and the first cut's netlists and notes, by a reviewer
-who had no part in it. That review judged C1 and C2 sound and found four more
-faults (D1 to D4). No limit was eased.
+The first whole run showed a fault of the architecture itself (C3), and two
+changes were made while the composite was designed (C1 and C2). The
+architecture was changed and reviewed again, by reading and hand calculation
+against the specification, the architecture and the first cut's netlists and
+notes, by a reviewer who had no part in it. That review judged C1 and C2
+sound and found four more faults (D1 to D4). No limit was eased.
 
 .. list-table::
    :header-rows: 1

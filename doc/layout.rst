@@ -8,11 +8,10 @@ nfet_01v8_lvt, and routes with its own straight wires. The result goes to
 ``build/layout/lpf_rmos.gds`` (and a ``.mag`` beside it), which
 ``signoff/lpf_rmos.toml`` judges against ``build/xschem/lpf_rmos.spice``.
 
-.. image:: lpf_rmos_layout.png
+.. image:: figures/lpf_rmos_layout.png
    :width: 300
 
-The picture is made by
-``$PYTHON_EXE layout/plot.py build/layout/lpf_rmos.gds doc/lpf_rmos_layout.png``.
+``make datasheet`` draws the picture with ``doc/plots/layout.py``.
 
 Floorplan
 ---------

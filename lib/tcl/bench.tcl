@@ -5,7 +5,7 @@ package provide lpf::bench 1.0
 
 namespace eval ::lpf::bench {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
-    variable corner {100k 100e3 400k 400e3}
+    variable f0ByRange {100k 100e3 400k 400e3}
     variable vc1Low 0.9
     variable vc1High 1.7
     variable vc1Start {1.2 1.3}
@@ -18,11 +18,11 @@ namespace eval ::lpf::bench {
 }
 
 proc ::lpf::bench::f0 {range} {
-    variable corner
-    if {![dict exists $corner $range]} {
+    variable f0ByRange
+    if {![dict exists $f0ByRange $range]} {
         error "unknown range '$range': use 100k or 400k"
     }
-    return [dict get $corner $range]
+    return [dict get $f0ByRange $range]
 }
 
 # The RANGE pin level for a range, on the I/O supply

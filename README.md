@@ -2,8 +2,8 @@
 
 reetune-lpf is a fully differential second-order Butterworth low-pass MOSFET-C
 filter on SKY130. It sits in front of the droop-sensing ADC of a processor's
-on-die supply monitor. A pin selects a 100 kHz or a 400 kHz corner, and the pin
-VC1 tunes it. Every filter resistor is a sub-threshold R-MOSFET composite
+on-die supply monitor. A pin selects a -3 dB frequency f0 of 100 kHz or
+400 kHz, and the pin VC1 tunes it. Every filter resistor is a sub-threshold R-MOSFET composite
 (Worapishet and Khumsat, "Analysis and Design of Sub-Threshold R-MOSFET Tunable
 Resistor", IEICE Transactions on Electronics, vol. E92-C, sections 2.2 and 2.3)
 whose auxiliary gate VC2 comes from a replica bias, so its cubic term cancels
@@ -53,7 +53,7 @@ input offset, with r about 2.9).
 | INP, INN | analog | Input, common mode 0.45 V, up to 0.8 Vpp differential |
 | OUTP, OUTN | analog | Output, common mode 0.45 V, drives 2 pF per side |
 | VCM | analog | 0.45 V common-mode reference, sinks the replica current (25 nA) |
-| VC1 | 0.9 to 1.7 V | Corner tuning, gates only |
+| VC1 | 0.9 to 1.7 V | Tuning of f0, gates only |
 | IBIAS | analog | 10 uA reference current, sunk by the bias block |
 | RANGE | VDDIO logic | 0 selects 100 kHz, 1 selects 400 kHz |
 | CLK | VDDIO logic | 1 to 20 MHz, may stop once READY is high |
@@ -73,7 +73,7 @@ lpf_rmos with schematic OTAs, replica and bias), the model, the RTL or the
 routed lpf_ctrl. In that run `signoff/lpf.toml` ended SIGNOFF PASS, with
 every row of the specification met, and `signoff/lpf_rmos.toml` ended
 SIGNOFF OPEN on its scaling row, which signoff can't run. `signoff/pending`
-also lists the OTA bandwidth and gain aims of the plan and the run time of the
+also lists the OTA bandwidth and gain budgets of the architecture and the run time of the
 `start` testbench (3 min 9 s to 11 min 18 s a corner in two clean runs, against 2 minutes). The whole
 `signoff run signoff/lpf.toml` took 9 min 31 s and 15 min 14 s on 8 cores in those runs, against 20 minutes.
 
@@ -110,7 +110,7 @@ means that every failure is listed in `signoff/pending`.
 - `doc/datasheet.rst`: pins, operating conditions, every row over the corners, curves and noise
 - `doc/model.rst`: the real-number model, its bench and its sweeps
 - `doc/composite.rst`: the composite resistor, its fit and the replica
-- `doc/design_review.rst`: faults found in the plan and the runs that cover them
+- `doc/design_review.rst`: faults found in the architecture and the runs that cover them
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix
 - `doc/layout.rst`: the lpf_rmos layout, its checks and its scaling figures
 - `doc/crossings.rst`: each block's shortest testbench at the crossings of the specification's ranges
