@@ -4,7 +4,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CORNERS = tt ss_cold ff_hot
 CONFIG = signoff/lpf.toml
 
-.PHONY: all netlists layout extracted ctrl flow sim test unit signoff fit op crossings datasheet sweeps clean
+.PHONY: all netlists layout extracted ctrl flow sim test unit signoff fit op crossings datasheet rows sweeps clean
 
 all: netlists layout extracted ctrl
 
@@ -79,6 +79,10 @@ CROSSINGS = ss_hot,ff_hot_low,ff_cold,ss_cold_passives_low,ff_hot_passives_high
 crossings: netlists extracted
 	signoff sim signoff/crossings/lpf_crossings.toml tune stab start thd \
 		--corner $(CROSSINGS) --out build/signoff/crossings
+
+# The datasheet's table of rows, from the last signoff run of $(CONFIG)
+rows:
+	tclsh doc/gen/rows.tcl $(CONFIG) doc/datasheet_rows.rst
 
 # Datasheet runs and plots, outside CI (matplotlib for the plots)
 DATASHEET = build/signoff/datasheet

@@ -1,54 +1,88 @@
-# Types out doc/datasheet_rows.rst from the values of a whole signoff run:
-#   tclsh doc/gen/rows.tcl build/signoff/lpf/spec/values.csv signoff/lpf.limits.toml doc/datasheet_rows.rst
+# Types out a datasheet table from the last `signoff run` of a configuration:
+#   tclsh doc/gen/rows.tcl signoff/lpf.toml doc/datasheet_rows.rst
 
-if {$argc != 3} {
-    puts stderr "usage: tclsh doc/gen/rows.tcl VALUES_CSV LIMITS_TOML OUTPUT_RST"
+if {$argc != 2} {
+    puts stderr "usage: tclsh doc/gen/rows.tcl CONFIG_TOML OUTPUT_RST"
     exit 2
 }
 package require csv
-lassign $argv valuesPath limitsPath outputPath
+package require json
+lassign $argv configPath outputPath
+set root [file dirname [file dirname [file normalize $configPath]]]
 
-# Where each row's figure comes from
+# Where a row's figure comes from, where it is not the filter's transistors
 set provenance {
     model_f3db  "model and transistors"
     logic_bench "RTL and model"
     logic_reset "RTL"
-    flow_setup  "routed netlist"
-    flow_hold   "routed netlist"
-    flow_route  "routed netlist"
+    flow_setup  "routed lpf_ctrl"
+    flow_hold   "routed lpf_ctrl"
+    flow_route  "routed lpf_ctrl"
 }
-set transistors "transistors"
+set netlists {
+    layout    "transistors, lpf_rmos extracted"
+    schematic "transistors, schematic"
+}
 
-# LIMITS
-# Only the keys of [[spec]] tables are read, each on a line of its own.
-set rows {}
-set current {}
-set inSpec 0
-set in [open $limitsPath]
-while {[gets $in line] >= 0} {
-    set line [string trim $line]
-    if {[string match {\[*} $line]} {
-        if {$inSpec} {
-            lappend rows $current
+# CONFIGURATION
+# The configuration and every file it includes, read a line at a time. Only
+# the name of each corner and the keys of each [[spec]] table are kept.
+proc readConfig {path} {
+    global root rows corners
+    if {![file readable $path]} {
+        error "can't read $path"
+    }
+    set in [open $path]
+    set table {}
+    set current {}
+    while {[gets $in line] >= 0} {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {$table eq {[[spec]]}} {
+                lappend rows $current
+            }
+            set table $line
+            set current [dict create]
+            continue
         }
-        set inSpec [expr {$line eq {[[spec]]}}]
-        set current [dict create]
-        continue
+        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            continue
+        }
+        regexp {^"([^"]*)"$} $value -> value
+        if {$table eq "" && $key eq "include"} {
+            readConfig [file join $root $value]
+        } elseif {$table eq {[[corner]]} && $key eq "name"} {
+            lappend corners $value
+        } elseif {$table eq {[[spec]]} && $key in {name figure min max unit stretch}} {
+            dict set current $key $value
+        }
     }
-    if {$inSpec && [regexp {^(name|figure|min|max|unit|stretch)\s*=\s*"?([^"]*)"?$} $line -> key value]} {
-        dict set current $key $value
+    if {$table eq {[[spec]]}} {
+        lappend rows $current
     }
+    close $in
 }
-close $in
-if {$inSpec} {
-    lappend rows $current
-}
+set rows {}
+set corners {}
+readConfig $configPath
 if {![llength $rows]} {
-    error "$limitsPath holds no rows"
+    error "$configPath holds no rows"
+}
+set name [file rootname [file tail $configPath]]
+set runDir [file join $root build signoff $name]
+
+# REPORT
+set in [open [file join $runDir report.json]]
+set report [::json::json2dict [read $in]]
+close $in
+set verdicts [dict create]
+foreach item [dict get $report checks spec items] {
+    dict set verdicts [dict get $item name] [dict get $item status]
 }
 
 # VALUES
 set values [dict create]
+set valuesPath [file join $runDir spec values.csv]
 set in [open $valuesPath]
 gets $in header
 if {$header ne "row,where,value,unit,netlist"} {
@@ -60,8 +94,8 @@ while {[gets $in line] >= 0} {
     if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
         error "$valuesPath: unparsed line '$line'"
     }
-    lassign $fields row where value
-    dict lappend values $row [list $where $value]
+    lassign $fields row where value unit netlist
+    dict lappend values $row [list $where $value $netlist]
 }
 close $in
 
@@ -72,19 +106,23 @@ proc number {value} {
     return [format %.4g $value]
 }
 
+# TABLE
 set out [open $outputPath w]
-puts $out ".. Typed out by doc/gen/rows.tcl from $valuesPath. Do not edit.\n"
-puts $out ".. list-table::\n   :header-rows: 1\n   :widths: 16 14 9 9 9 7 10 16\n"
-puts $out "   * - Row\n     - Limit\n     - Min\n     - Typical\n     - Max\n     - Unit\n     - Bench\n     - From"
+puts $out ".. Typed out by doc/gen/rows.tcl (make rows) from the last ``signoff run\n   [file join signoff [file tail $configPath]]``, which ended [dict get $report verdict], at\n   the corners [join $corners {, }]. Do not edit.\n"
+puts $out ".. list-table::\n   :header-rows: 1\n   :widths: 16 14 8 8 8 6 8 10 22\n"
+puts $out "   * - Row\n     - Limit\n     - Min\n     - Typical\n     - Max\n     - Unit\n     - Result\n     - Testbench\n     - From"
 foreach row $rows {
-    set name [dict get $row name]
+    set rowName [dict get $row name]
+    set limits {}
     if {[dict exists $row min]} {
-        set limit "at least [dict get $row min]"
+        lappend limits "at least [dict get $row min]"
         set worst min
-    } else {
-        set limit "at most [dict get $row max]"
+    }
+    if {[dict exists $row max]} {
+        lappend limits "at most [dict get $row max]"
         set worst max
     }
+    set limit [join $limits ", "]
     if {[dict exists $row stretch]} {
         append limit " (stretch)"
     }
@@ -92,12 +130,16 @@ foreach row $rows {
     set least ""
     set greatest ""
     set typical ""
-    if {[dict exists $values $name]} {
+    set kinds {}
+    if {[dict exists $values $rowName]} {
         set all {}
         set atTypical {}
-        foreach pair [dict get $values $name] {
-            lassign $pair where value
+        foreach entry [dict get $values $rowName] {
+            lassign $entry where value netlist
             lappend all $value
+            if {$netlist ni $kinds} {
+                lappend kinds $netlist
+            }
             if {[regexp {^tt\M} $where]} {
                 lappend atTypical $value
             }
@@ -108,10 +150,17 @@ foreach row $rows {
             set typical [tcl::mathfunc::$worst {*}$atTypical]
         }
     }
-    set from [expr {[dict exists $provenance $name] ? [dict get $provenance $name] : $transistors}]
+    if {[dict exists $provenance $rowName]} {
+        set from [dict get $provenance $rowName]
+    } elseif {[llength $kinds] == 1 && [dict exists $netlists $kinds]} {
+        set from [dict get $netlists $kinds]
+    } else {
+        set from "transistors ([join $kinds {, }])"
+    }
     if {$least eq ""} {
         set from "not measured"
     }
-    puts $out "   * - $name\n     - $limit\n     - [number $least]\n     - [number $typical]\n     - [number $greatest]\n     - $unit\n     - [lindex [split [dict get $row figure] .] 0]\n     - $from"
+    set result [expr {[dict exists $verdicts $rowName] ? [dict get $verdicts $rowName] : "not judged"}]
+    puts $out "   * - $rowName\n     - $limit\n     - [number $least]\n     - [number $typical]\n     - [number $greatest]\n     - $unit\n     - $result\n     - [lindex [split [dict get $row figure] .] 0]\n     - $from"
 }
 close $out
