@@ -4,7 +4,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CORNERS = tt ss_cold ff_hot
 CONFIG = signoff/lpf.toml
 
-.PHONY: all netlists layout extracted ctrl flow sim test unit signoff fit op crossings datasheet rows sweeps clean
+.PHONY: all netlists layout extracted ctrl flow sim test unit signoff fit op crossings gap datasheet rows sweeps clean
 
 all: netlists layout extracted ctrl
 
@@ -79,6 +79,16 @@ CROSSINGS = ss_hot,ff_hot_low,ff_cold,ss_cold_passives_low,ff_hot_passives_high
 crossings: netlists extracted
 	signoff sim signoff/crossings/lpf_crossings.toml tune stab start thd \
 		--corner $(CROSSINGS) --out build/signoff/crossings
+
+# The filter's tuned VC1 against an on-chip master's DC balance at every
+# corner and crossing, both ranges, outside CI
+GAP = build/signoff/gap
+gap: netlists extracted
+	signoff sim $(CONFIG) gap --corner tt,ss_cold,ff_hot,ss_cold_passives_low,ff_hot_passives_high \
+		--out $(GAP)/corners
+	signoff sim signoff/crossings/lpf_crossings.toml gap --corner ss_hot,ff_hot_low,ff_cold \
+		--out $(GAP)/crossings
+	tclsh doc/gen/gap.tcl doc/gap_rows.rst $(GAP)/corners $(GAP)/crossings
 
 # The datasheet's table of rows, from the last signoff run of $(CONFIG)
 rows:
