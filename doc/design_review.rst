@@ -221,3 +221,133 @@ sound and found four more faults (D1 to D4). No limit was eased.
      - A secant search from fixed starting values (three to five AC runs)
        and an 11-point DC sweep, in one ngspice session with the search.
      - Bench times of one whole run in ``doc/design_notes.rst``
+
+Review of the landed filter
+---------------------------
+
+Once every row of the specification was met, the filter was reviewed again by
+reading its netlists and rerunning its testbenches, by a reviewer who had no
+part in its design. The review found four faults that no row caught. No limit
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Two feedback loops were shown by no CI testbench: each OTA's
+       first-stage common-mode loop (through the load gates, with a return
+       ratio that is non-minimum-phase at about 44 dB at ss_cold and a margin
+       that no run had read) and the VC2 buffer's loop (about 79 degrees in one run
+       outside CI).
+     - No row catches it
+     - Both loops broken at a gate on a probed copy of the cell and measured
+       by Tian's method at every corner, in both ranges, at three values of
+       VC1, and a 20 mV step on VCM that prints each common mode's overshoot
+       and settling.
+     - ``loops`` (project rows pm_cm1 and pm_vc2, at least 55 degrees at
+       every corner) and the VCM step testbench
+   * - L2
+     - Tails out of saturation at ss_cold. The CMFB tail had 62 mV of vds
+       against 67 mV of vdsat in lpf_ota1 and 49 against 77 mV in lpf_ota2,
+       losing 22 % and 35 % of its current, and the input tail lost about 24 %
+       of its current against tt, although the common mode of 0.45 V is there
+       to keep the input tail saturated at 1.1 V, slow and cold.
+     - Costs CMFB gain and GBW at ss_cold
+     - ``ota_op`` prints vds - vdsat of every tail, CMFB tail and mirror
+       output, and the devices that missed were resized.
+     - ``ota_op`` (project row tail_headroom, at least 20 mV at every corner)
+   * - L3
+     - The supply row was read with CLK stopped after eight edges, in the
+       middle of lpf_ctrl's count, while lpf_ctrl draws 7.9 uA more when it
+       counts at 20 MHz (296.1 uA at tt against 300 uA).
+     - Hides current that the supply row must hold
+     - ``supply`` runs CLK at 20 MHz while lpf_ctrl counts and after READY,
+       and takes the worse. lpf_ctrl stops its counters once READY is high.
+     - ``supply`` (row supply_current); ``logic`` checks READY with CLK
+       running
+   * - L4
+     - The README and the datasheet said that VCM sinks 25 nA, while the
+       replica's ten units draw 135, 189 and 249 nA at ss_cold, tt and ff_hot.
+     - Wrong figure on a pin that the system must drive
+     - The VCM pin current is printed at every corner and the documents
+       give it.
+     - The VCM step testbench at every corner
+
+Review of the on-chip tuning loop
+---------------------------------
+
+The architecture now goes beyond the specification with an on-chip loop that
+sets VC1 from a master lpf_rmos balanced against a switched-capacitor
+reference. Before it was built, a reviewer who had no part in it read the
+specification, the architecture, the earlier findings and the built netlists
+and documents, and worked by hand calculation. It found five faults, all in
+the loop. The loop is not built yet, so only E2 has its run today, and the
+others name the runs that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The loop amplifier's offset on the master's summing node. The
+       composite takes r v / R_eff from a node held at v and the SC reference
+       f C_S v, so each mV of offset moves the balance by about 5.5 % of f3dB
+       with a 30 mV step. An amplifier matched like lpf_ota1 gives 3.2 %
+       sigma.
+     - Blocks the loop's mismatch and corner rows
+     - A chopper-stabilised amplifier, with the SC capacitors of both halves
+       swapped in step, for a residual of 0.05 % or less. The master's drive
+       is not chopped.
+     - To come with the loop: its mismatch row with mismatch on the
+       amplifier, choppers and switches, and a run that unbalances the
+       amplifier by 2 mV either way at three corners
+   * - E2
+     - A DC master can't see what sets the slaves' f0. At tt the master
+       balances at VC1 = 1.123 V while the filter tunes to 1.128 V (100 kHz)
+       and 1.138 V (400 kHz), so with equal C_S the loop leaves the ranges
+       about 1 % and 3 % low. Each OTA's finite GBW through the r-loaded
+       summing node and the slaves' output common mode make the difference.
+     - Blocks the loop's 400 kHz row
+     - The gap is measured at every corner and crossing in both ranges, and
+       each range gets its own C_S centred on its mean gap.
+     - ``make gap`` (``benches/gap.tcl``), recorded in ``doc/tuning.rst``
+   * - E3
+     - The SC reference at 20 MHz on a 6 uA budget settles C_S to only 79 %
+       of the step, each charge packet lands on VC1 as about 4.4 mV peak to
+       peak, and the CLK duty cycle moves f3dB by 0.8 %.
+     - Blocks the loop's ripple row and its systematic budget
+     - MIM reservoirs of at least 20 C_S across the step and comparison
+       nodes, phases of one whole CLK period from a toggle flop, and a PMOS
+       follower onto VC1.
+     - To come with the loop: its ripple row, runs at CLK duty 45 % and
+       55 % and with 10 pF on VC1, and a run that prints each reservoir node
+       against its mean
+   * - E4
+     - A loop that moves 0.5 mV a clock settles in 220 to 400 us, long after
+       READY, and a 300 us testbench takes about 6 minutes a corner.
+     - Blocks the loop's settling row and the run-time budget
+     - C_INT per range for a 12 us time constant at ss_cold, a preset of
+       1.17 V at reset and when TUNE rises, READY held for seven time
+       constants, and a loop testbench without the OTAs for about 80 us.
+     - To come with the loop: its settling row from the preset and from
+       either rail, and lpf_ctrl's bench for READY in TUNE mode
+   * - E5
+     - With CLK stopped in TUNE mode the reference delivers nothing while the
+       master's current flows, so VC1 runs to a rail with READY high.
+     - Hands the ADC data at the wrong f0
+     - A CLK-activity detector holds C_INT, moves the master's drive to VCM
+       and clears READY through lpf_ctrl, which runs its count again on
+       restart.
+     - To come with the loop: its hold row at tt and ff_hot and the same
+       sequence in lpf_ctrl's bench
