@@ -544,3 +544,35 @@ Noise estimate
 - In ``noise``, the ratio r = R_T / R_S came out as exactly 2 at 100 kHz,
   because ngspice printed both resistances as whole numbers and Tcl divided
   them as integers. Fix: the division is made in floating point.
+
+Inner loops
+-----------
+
+The figures in this section come from ``signoff sim signoff/lpf.toml loops``
+at the five corners of ``signoff/lpf.toml``, with the extracted lpf_rmos and
+schematic OTAs, replica and bias.
+
+- OTA1's first-stage CM loop has 39.7 degrees of margin at ss_cold and
+  36.0 degrees at ss_cold_passives_low against 55, both in the 100 kHz range
+  at VC1 = 0.9 V, with the unity crossing at 1.41 and 1.45 MHz. Its return
+  ratio starts at 44 dB and falls at about 20 dB a decade above 10 kHz while
+  its phase rises by about 200 degrees up to 500 kHz, so the core with the
+  load gates held has a pair of right-half-plane poles. At ss_cold |T| is only
+  3.1 dB where the phase passes 180 degrees, and the curve comes within 0.42
+  of -1 (0.33 at ss_cold_passives_low). OTA2 reads 63.4 degrees there, and both
+  OTAs read 71.9 degrees or more at tt, ff_hot and ff_hot_passives_high. The
+  cause is not traced, and the row stands in ``signoff/pending`` while the OTAs
+  are resized.
+- The same right-half-plane poles bring the return ratio to its unity
+  crossing a whole turn above its phase at the lowest frequency, so the first
+  reading at tt was 431.9 degrees for a true 71.9. Fix: ``loop_margin`` takes
+  each margin within one turn.
+- A count of the curve's turns about -1 was tried as a check on each loop. At
+  ff_hot the return ratio peaks at 55 dB near 280 kHz and its phase moved
+  118 degrees between two points, at 20 and at 50 points a decade, so the
+  count could not be read. Fix: the bench reads the margin at each unity
+  crossing, where the phase must move less than 30 degrees between points,
+  and prints the curve's closest approach to -1, which needs no phase.
+- At ss_cold, ngspice's note on gmin stepping (stderr) split the printed VCM
+  pin current of the next condition in the log, and the bench failed. Fix:
+  each current is printed to a file of its own.

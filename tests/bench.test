@@ -46,6 +46,16 @@ test fixture-1 {an unknown top fails} -body {
     ::lpf::bench::fixture nokit_top 100k 1.0 "vinp inp_source 0 0.45" "vinn inn_source 0 0.45"
 } -returnCodes error -match glob -result {unknown top*}
 
+test fixture-2 {a copy of the top is instanced in its place, and the top's file included} -body {
+    set lines [split [::lpf::bench::fixture lpf_core 100k 1.0 "vinp inp_source 0 0.45" "vinn inn_source 0 0.45" 1 {} lpf_core_loops] \n]
+    list [string match "*/spice/lpf_core.spice\"" [lindex $lines 0]] \
+        [lsearch -inline -glob $lines "xdut *"]
+} -result {1 {xdut inp inn outp outn vcm vc1 ibias sel_lo sel_hi vdd vddio 0 lpf_core_loops}}
+
+test fixture-3 {without a copy the top itself is instanced} -body {
+    lsearch -inline -glob [split [::lpf::bench::fixture lpf_core 400k 1.0 "vinp inp_source 0 0.45" "vinn inn_source 0 0.45"] \n] "xdut *"
+} -result {xdut inp inn outp outn vcm vc1 ibias sel_lo sel_hi vdd vddio 0 lpf_core}
+
 test header-1 {a command bench outside signoff fails} -setup {
     set saved [array get ::env SIGNOFF_*]
     array unset ::env SIGNOFF_*

@@ -434,6 +434,118 @@ test loop_margin-2.3 {garbled inputs} -body {
     set codes
 } -result {1 1 1 1 1}
 
+test loop_margin-1.6 {a crossing a turn away from the lowest frequency is read within one turn} -body {
+    lassign [polarGain {100 10 2 0.5} {0 120 210 260}] re im
+    lassign [loop_margin {1e3 1e4 1e5 1e6} $re $im] pm f
+    list [near $pm 55.0 1e-9] [relative $f [expr {10.0 ** 5.5}] 1e-9]
+} -result {ok ok}
+
+test loop_margin-1.7 {a margin just past 180 reads as the same loop a turn down} -body {
+    lassign [polarGain {10 0.1} {0 10}] re im
+    near [lindex [loop_margin {1e3 1e4} $re $im] 0] -175.0 1e-9
+} -result ok
+
+test loop_margin-2.4 {a crossing with too coarse a phase step can't be read} -body {
+    set freqs [logGrid 10.0 1e7 50]
+    lassign [loopGain $freqs 100.0 {1e3 1e3 1e3}] re im
+    list [catch {loop_margin $freqs $re $im 30} message] [string match {*can't be read*} $message] \
+        [catch {loop_margin {1e3 1e4 1e5 1e6} {*}[polarGain {100 10 2 0.5} {0 120 210 260}] 30} message] \
+        [string match {*50.0 degrees across*} $message] [catch {loop_margin {1 10} {10 0.1} {0 0} 0}]
+} -result {0 0 1 1 1}
+
+# TIAN'S METHOD
+
+# Tv and Ti of a loop T broken between a return side of impedance ZR and a
+# forward side of impedance ZF, with A = ZR / ZF.
+proc injections {re im aRe aIm} {
+    set tv {{} {}}
+    set ti {{} {}}
+    set size [expr {$aRe ** 2 + $aIm ** 2}]
+    set bRe [expr {$aRe / $size}]
+    set bIm [expr {-$aIm / $size}]
+    foreach x $re y $im {
+        # Tv = T (1 + A) + A, Ti = T (1 + 1 / A) + 1 / A
+        lset tv 0 end+1 [expr {$x * (1.0 + $aRe) - $y * $aIm + $aRe}]
+        lset tv 1 end+1 [expr {$x * $aIm + $y * (1.0 + $aRe) + $aIm}]
+        lset ti 0 end+1 [expr {$x * (1.0 + $bRe) - $y * $bIm + $bRe}]
+        lset ti 1 end+1 [expr {$x * $bIm + $y * (1.0 + $bRe) + $bIm}]
+    }
+    return [list {*}$tv {*}$ti]
+}
+
+test tian-1.1 {the loop gain comes back from both injections at any impedance ratio} -body {
+    set freqs [logGrid 10.0 1e8 10]
+    lassign [loopGain $freqs 200.0 {1e4 3e6}] re im
+    set results {}
+    foreach {aRe aIm} {0.3 0 20.0 -5.0 1e-4 0} {
+        lassign [tian {*}[injections $re $im $aRe $aIm]] backRe backIm
+        set worst 0.0
+        foreach x $re y $im p $backRe q $backIm {
+            set worst [expr {max($worst, hypot($p - $x, $q - $y) / hypot($x, $y))}]
+        }
+        lappend results [expr {$worst < 1e-9}]
+    }
+    set results
+} -result {1 1 1}
+
+test tian-1.2 {voltage injection alone reads high with a low forward impedance} -body {
+    lassign [injections {100.0} {0.0} 1.0 0.0] tvRe tvIm tiRe tiIm
+    list $tvRe [near [lindex [tian $tvRe $tvIm $tiRe $tiIm] 0] 100.0 1e-9]
+} -result {201.0 ok}
+
+test tian-1.3 {the injections may come in either order} -body {
+    lassign [injections {50.0 -3.0} {-20.0 1.0} 4.0 1.0] tvRe tvIm tiRe tiIm
+    expr {[tian $tvRe $tvIm $tiRe $tiIm] eq [tian $tiRe $tiIm $tvRe $tvIm]}
+} -result 1
+
+test tian-2.1 {garbled inputs} -body {
+    set codes {}
+    foreach arguments {
+        {{} {} {} {}}
+        {{1 2} {0 0} {1} {0}}
+        {{1} {abc} {1} {0}}
+        {{1} {0} {NaN} {0}}
+        {{-1} {0} {-1} {0}}
+    } {
+        lappend codes [catch {tian {*}$arguments}]
+    }
+    set codes
+} -result {1 1 1 1 1}
+
+test loop_dc_db-1.1 {gain at the first frequency} -body {
+    near [loop_dc_db {100.0 1.0} {-5.0 -50.0}] [expr {20.0 * log10(hypot(100.0, 5.0))}] 1e-9
+} -result ok
+
+test loop_dc_db-2.1 {positive feedback at the first frequency fails} -body {
+    loop_dc_db {-100.0 1.0} {5.0 -50.0}
+} -returnCodes error -match glob -result {*no negative feedback*}
+
+test loop_dc_db-2.2 {garbled inputs} -body {
+    list [catch {loop_dc_db {} {}}] [catch {loop_dc_db {1 2} {0}}] [catch {loop_dc_db {abc} {0}}]
+} -result {1 1 1}
+
+# VECTOR MARGIN
+
+test vector_margin-1.1 {closest approach to -1, in either order} -body {
+    lassign [polarGain {10 1.5 0.5 0.1} {0 -150 -170 -90}] re im
+    set forward [vector_margin {1e3 1e4 1e5 1e6} $re $im]
+    lassign [polarGain {10 0.5 1.5 0.1} {0 -170 -150 -90}] re im
+    set swapped [vector_margin {1e3 1e4 1e5 1e6} $re $im]
+    set expected [expr {hypot(1.0 + 0.5 * cos(-170.0 * acos(-1.0) / 180.0), 0.5 * sin(-170.0 * acos(-1.0) / 180.0))}]
+    list [near $forward [list $expected 1e5] 1e-9] [near $swapped [list $expected 1e4] 1e-9]
+} -result {ok ok}
+
+test vector_margin-1.2 {a single pole never comes closer than 1} -body {
+    set freqs [logGrid 1.0 1e8 20]
+    lassign [loopGain $freqs 1e3 {10.0}] re im
+    near [lindex [vector_margin $freqs $re $im] 0] 1.0 1e-3
+} -result ok
+
+test vector_margin-2.1 {garbled inputs} -body {
+    list [catch {vector_margin {} {} {}}] [catch {vector_margin {1 10} {1} {0 0}}] \
+        [catch {vector_margin {10 1} {1 1} {0 0}}] [catch {vector_margin {1 10} {1 NaN} {0 0}}]
+} -result {1 1 1 1}
+
 test gbw-1.1 {single pole gives A0 times the pole} -body {
     set freqs [logGrid 1.0 1e8 50]
     lassign [loopGain $freqs 1e4 {100.0}] re im
@@ -526,6 +638,64 @@ test settle_time-2.4 {garbled inputs} -body {
     }
     set codes
 } -result {1 1 1 1 1 1 1}
+
+# OVERSHOOT
+
+# Step of a second-order system with damping ZETA at 1 rad/s from INITIAL to FINAL at START
+proc secondOrder {times start initial final zeta} {
+    set wd [expr {sqrt(1.0 - $zeta ** 2)}]
+    set values {}
+    foreach time $times {
+        if {$time < $start} {
+            lappend values $initial
+            continue
+        }
+        set t [expr {$time - $start}]
+        set shape [expr {1.0 - exp(-$zeta * $t) * (cos($wd * $t) + $zeta / $wd * sin($wd * $t))}]
+        lappend values [expr {$initial + ($final - $initial) * $shape}]
+    }
+    return $values
+}
+
+test overshoot_pct-1.1 {second-order step, rising and falling} -body {
+    set times [jittered 0.0 40.0 8001 0.4 51]
+    set expected [expr {100.0 * exp(-acos(-1.0) * 0.5 / sqrt(0.75))}]
+    list [relative [overshoot_pct $times [secondOrder $times 2.0 0.45 0.47 0.5] 0.45 0.47] $expected 0.002] \
+        [relative [overshoot_pct $times [secondOrder $times 2.0 0.47 0.45 0.5] 0.47 0.45] $expected 0.002]
+} -result {ok ok}
+
+test overshoot_pct-1.2 {a move that never passes its final value} -body {
+    set times [jittered 0.0 10e-6 1001 0.4 52]
+    overshoot_pct $times [exponential $times 1e-6 0.0 1e-6] 0.0 1.0
+} -result 0.0
+
+test overshoot_pct-1.3 {a small final move against its own size} -body {
+    near [overshoot_pct {0 1 2 3} {1.0 1.003 1.0015 1.001} 1.0 1.001] 200.0 1e-9
+} -result ok
+
+test overshoot_pct-1.4 {only from the time given} -body {
+    near [list [overshoot_pct {0 1 2 3} {2.0 0.0 1.2 1.0} 0.0 1.0] \
+              [overshoot_pct {0 1 2 3} {2.0 0.0 1.2 1.0} 0.0 1.0 1]] {100.0 20.0} 1e-9
+} -result ok
+
+test overshoot_pct-2.1 {no move to refer to} -body {
+    overshoot_pct {0 1 2} {1 1 1} 1.0 1.0
+} -returnCodes error -match glob -result {*no move*}
+
+test overshoot_pct-2.2 {garbled inputs} -body {
+    set codes {}
+    foreach arguments {
+        {{} {} 0 1}
+        {{0 1 2} {0 1} 0 1}
+        {{0 1 2} {0 abc 1} 0 1}
+        {{0 1 2} {0 1 1} NaN 1}
+        {{2 1 0} {0 1 1} 0 1}
+        {{0 1 2} {0 1 1} 0 1 3}
+    } {
+        lappend codes [catch {overshoot_pct {*}$arguments}]
+    }
+    set codes
+} -result {1 1 1 1 1 1}
 
 # WORST AND DB
 

@@ -60,11 +60,15 @@ proc ::lpf::bench::latched {release} {
 # lpf_ctrl) or lpf_core (with kit inverters on SEL_LO and SEL_HI). The two
 # input sources are whole element lines that drive inp_source and inn_source.
 # NODESETS 0 leaves the operating point to Newton alone. RELEASE is the time
-# at which RST_N rises (lpf only).
-proc ::lpf::bench::fixture {top range vc1 sourceP sourceN {nodesets 1} {release {}}} {
+# at which RST_N rises (lpf only). CELL, if given, is instanced in place of
+# TOP (a bench's copy of it with the same pins).
+proc ::lpf::bench::fixture {top range vc1 sourceP sourceN {nodesets 1} {release {}} {cell {}}} {
     if {$release eq ""} {
         variable resetRelease
         set release $resetRelease
+    }
+    if {$cell eq ""} {
+        set cell $top
     }
     variable root
     set lines [list \
@@ -89,7 +93,7 @@ proc ::lpf::bench::fixture {top range vc1 sourceP sourceN {nodesets 1} {release 
     switch -- $top {
         lpf {
             lappend lines {*}[control $release] \
-                "xdut inp inn outp outn vcm vc1 ibias range clk rst_n ready vdd vddio 0 lpf"
+                "xdut inp inn outp outn vcm vc1 ibias range clk rst_n ready vdd vddio 0 $cell"
             set core xdut.xcore
         }
         lpf_core {
@@ -97,7 +101,7 @@ proc ::lpf::bench::fixture {top range vc1 sourceP sourceN {nodesets 1} {release 
                 "xsello range 0 0 vddio vddio sel_lo sky130_fd_sc_hd__inv_1" \
                 "xselbar range 0 0 vddio vddio range_n sky130_fd_sc_hd__inv_1" \
                 "xselhi range_n 0 0 vddio vddio sel_hi sky130_fd_sc_hd__inv_1" \
-                "xdut inp inn outp outn vcm vc1 ibias sel_lo sel_hi vdd vddio 0 lpf_core"
+                "xdut inp inn outp outn vcm vc1 ibias sel_lo sel_hi vdd vddio 0 $cell"
             set core xdut
         }
         default {

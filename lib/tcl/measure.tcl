@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide lpf::measure 1.0
 
 namespace eval ::lpf::measure {
-    namespace export polyfit hd2_dbc tone harmonics thd_db f3db loop_margin gbw settle_time worst db
+    namespace export polyfit hd2_dbc tone harmonics thd_db f3db loop_margin vector_margin gbw tian loop_dc_db settle_time overshoot_pct worst db
 }
 
 # INPUT CHECKS
@@ -349,9 +349,9 @@ proc ::lpf::measure::f3db {freqs gains_db} {
     error "f3db: gain never falls 3 dB below [lindex $gains 0] dB (lowest [tcl::mathfunc::min {*}$gains] dB)"
 }
 
-# Unity crossings of |T| as a list of {frequency phase_deg}, the phase
-# unwrapped from the lowest frequency.
-proc ::lpf::measure::Crossings {where freqs re im} {
+# Frequencies, phases in degrees unwrapped from the lowest frequency, and
+# natural logarithms of |T|, of a loop gain given as re and im lists
+proc ::lpf::measure::Polar {where freqs re im} {
     set freqs [Numbers "$where freqs" $freqs 2]
     set re [Numbers "$where re" $re 2]
     set im [Numbers "$where im" $im 2]
@@ -361,7 +361,6 @@ proc ::lpf::measure::Crossings {where freqs re im} {
         error "$where freqs must be positive, got [lindex $freqs 0]"
     }
 
-    # Unwrapped phase and log magnitude
     set degrees [expr {180.0 / acos(-1.0)}]
     set phases {}
     set levels {}
@@ -380,7 +379,14 @@ proc ::lpf::measure::Crossings {where freqs re im} {
         # A zero sample is clamped so that its logarithm stays finite.
         lappend levels [expr {log(max(hypot($real, $imaginary), 1e-300))}]
     }
+    return [list $freqs $phases $levels]
+}
 
+# Unity crossings of |T| as a list of {frequency phase_deg step_deg}, the
+# phase unwrapped from the lowest frequency, and the step being the phase's
+# move between the samples on either side.
+proc ::lpf::measure::Crossings {where freqs re im} {
+    lassign [Polar $where $freqs $re $im] freqs phases levels
     set crossings {}
     for {set k 1} {$k < [llength $freqs]} {incr k} {
         set j [expr {$k - 1}]
@@ -394,7 +400,7 @@ proc ::lpf::measure::Crossings {where freqs re im} {
         set high [expr {log([lindex $freqs $k])}]
         set frequency [expr {exp($low + $fraction * ($high - $low))}]
         set phase [expr {[lindex $phases $j] + $fraction * ([lindex $phases $k] - [lindex $phases $j])}]
-        lappend crossings [list $frequency $phase]
+        lappend crossings [list $frequency $phase [expr {[lindex $phases $k] - [lindex $phases $j]}]]
     }
     if {![llength $crossings]} {
         set magnitudes {}
@@ -406,11 +412,27 @@ proc ::lpf::measure::Crossings {where freqs re im} {
     return $crossings
 }
 
-proc ::lpf::measure::loop_margin {freqs re im} {
+# Worst of 180 + phase over every unity crossing, as {margin frequency}. Each
+# margin is taken within one turn, in (-180, 180], because a loop whose
+# return ratio has right-half-plane poles can reach its crossing whole turns
+# away from its phase at the lowest frequency.
+# MAXSTEP, if given, is the most that the phase may move between the two
+# samples around a crossing, beyond which the margin can't be read.
+proc ::lpf::measure::loop_margin {freqs re im {maxStep {}}} {
+    if {$maxStep ne ""} {
+        set maxStep [Number "loop_margin maxStep" $maxStep]
+        if {$maxStep <= 0.0} {
+            error "loop_margin maxStep must be positive, got $maxStep"
+        }
+    }
     set worst {}
     foreach crossing [Crossings loop_margin $freqs $re $im] {
-        lassign $crossing frequency phase
+        lassign $crossing frequency phase step
+        if {$maxStep ne "" && abs($step) > $maxStep} {
+            error "loop_margin: the phase moves [format %.1f $step] degrees across the crossing at [format %.4g $frequency] Hz, more than $maxStep, so the margin can't be read"
+        }
         set margin [expr {180.0 + $phase}]
+        set margin [expr {$margin - 360.0 * ceil(($margin - 180.0) / 360.0)}]
         if {$worst eq "" || $margin < [lindex $worst 0]} {
             set worst [list $margin $frequency]
         }
@@ -418,8 +440,67 @@ proc ::lpf::measure::loop_margin {freqs re im} {
     return $worst
 }
 
+# Smallest distance |1 + T| of the loop gain from -1, as {distance frequency}.
+# It needs no phase, so it reads a return ratio with right-half-plane poles
+# as well as any other.
+proc ::lpf::measure::vector_margin {freqs re im} {
+    set freqs [Numbers "vector_margin freqs" $freqs]
+    set re [Numbers "vector_margin re" $re]
+    set im [Numbers "vector_margin im" $im]
+    SameLength "vector_margin freqs, re and im" $freqs $re $im
+    Increasing "vector_margin freqs" $freqs
+    set worst {}
+    foreach f $freqs real $re imaginary $im {
+        set distance [expr {hypot(1.0 + $real, $imaginary)}]
+        if {$worst eq "" || $distance < [lindex $worst 0]} {
+            set worst [list $distance $f]
+        }
+    }
+    return $worst
+}
+
 proc ::lpf::measure::gbw {freqs re im} {
     return [lindex [Crossings gbw $freqs $re $im] 0 0]
+}
+
+# Loop gain from Tian's voltage and current injections at one break,
+# T = (Tv Ti - 1) / (Tv + Ti + 2), as {re im} lists
+proc ::lpf::measure::tian {tvRe tvIm tiRe tiIm} {
+    set tvRe [Numbers "tian tv re" $tvRe]
+    set tvIm [Numbers "tian tv im" $tvIm]
+    set tiRe [Numbers "tian ti re" $tiRe]
+    set tiIm [Numbers "tian ti im" $tiIm]
+    SameLength "tian tv and ti" $tvRe $tvIm $tiRe $tiIm
+    set re {}
+    set im {}
+    foreach a $tvRe b $tvIm c $tiRe d $tiIm {
+        set upperRe [expr {$a * $c - $b * $d - 1.0}]
+        set upperIm [expr {$a * $d + $b * $c}]
+        set lowerRe [expr {$a + $c + 2.0}]
+        set lowerIm [expr {$b + $d}]
+        set size [expr {$lowerRe ** 2 + $lowerIm ** 2}]
+        if {$size == 0.0} {
+            error "tian: Tv + Ti + 2 is zero"
+        }
+        lappend re [expr {($upperRe * $lowerRe + $upperIm * $lowerIm) / $size}]
+        lappend im [expr {($upperIm * $lowerRe - $upperRe * $lowerIm) / $size}]
+    }
+    return [list $re $im]
+}
+
+# |T| in dB at the first frequency. A loop whose phase there lies beyond
+# 90 degrees is positive feedback, and its margin can't be read as 180 + phase.
+proc ::lpf::measure::loop_dc_db {re im} {
+    set re [Numbers "loop_dc_db re" $re]
+    set im [Numbers "loop_dc_db im" $im]
+    SameLength "loop_dc_db re and im" $re $im
+    set real [lindex $re 0]
+    set imaginary [lindex $im 0]
+    if {$real <= 0.0} {
+        set phase [expr {atan2($imaginary, $real) * 180.0 / acos(-1.0)}]
+        error "loop_dc_db: the loop's phase at its first frequency is [format %.1f $phase] degrees, so it is no negative feedback"
+    }
+    return [db [expr {hypot($real, $imaginary)}]]
 }
 
 # TIME DOMAIN
@@ -480,6 +561,36 @@ proc ::lpf::measure::settle_time {t v final tolerance {from {}}} {
     set after [lindex $times [expr {$k + 1}]]
     set time [expr {$before + ($after - $before) * ($edge - $outside) / ($inside - $outside)}]
     return [expr {$time - $from}]
+}
+
+# Largest excursion of V beyond FINAL, away from INITIAL, in % of the move
+# from INITIAL to FINAL, from the time FROM on. Zero when V never passes FINAL.
+proc ::lpf::measure::overshoot_pct {t v initial final {from {}}} {
+    set t [Numbers "overshoot_pct t" $t 2]
+    set v [Numbers "overshoot_pct v" $v 2]
+    SameLength "overshoot_pct t and v" $t $v
+    Increasing "overshoot_pct t" $t 0
+    set initial [Number "overshoot_pct initial" $initial]
+    set final [Number "overshoot_pct final" $final]
+    set move [expr {$final - $initial}]
+    if {$move == 0.0} {
+        error "overshoot_pct: initial and final are both $final, so there is no move to refer to"
+    }
+    if {$from eq ""} {
+        set from [lindex $t 0]
+    }
+    set from [Number "overshoot_pct from" $from]
+    if {$from < [lindex $t 0] || $from > [lindex $t end]} {
+        error "overshoot_pct from = $from lies outside the record ([lindex $t 0] to [lindex $t end])"
+    }
+    set sign [expr {$move > 0.0 ? 1.0 : -1.0}]
+    set peak 0.0
+    foreach time $t value $v {
+        if {$time >= $from} {
+            set peak [expr {max($peak, ($value - $final) * $sign)}]
+        }
+    }
+    return [expr {100.0 * $peak / abs($move)}]
 }
 
 # SUMMARIES
