@@ -4,7 +4,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CORNERS = tt ss_cold ff_hot
 CONFIG = signoff/lpf.toml
 
-.PHONY: all netlists layout extracted ctrl flow sim test unit signoff fit op crossings datasheet sweeps clean
+.PHONY: all netlists layout extracted ctrl flow sim test unit signoff fit op crossings datasheet sweeps vcm clean
 
 all: netlists layout extracted ctrl
 
@@ -95,3 +95,8 @@ sweeps: $(SWEEPS)
 
 $(SWEEPS): sweeps-%: netlists extracted
 	tclsh model/sweeps.tcl $*
+
+# VCM step of 20 mV with lpf_core idle at every corner of the configuration, outside CI
+VCM_CORNERS = tt,ss_cold,ff_hot,ss_cold_passives_low,ff_hot_passives_high
+vcm: netlists extracted
+	signoff sim $(CONFIG) vcm_step --corner $(VCM_CORNERS) -j2 --out build/signoff/vcm_step

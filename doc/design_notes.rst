@@ -576,3 +576,25 @@ schematic OTAs, replica and bias.
 - At ss_cold, ngspice's note on gmin stepping (stderr) split the printed VCM
   pin current of the next condition in the log, and the bench failed. Fix:
   each current is printed to a file of its own.
+- A 20 mV step on VCM (``signoff sim signoff/lpf.toml vcm_step``, VC1 =
+  1.1 V, inputs stepped with VCM) shows the same loop in the time domain. At
+  ss_cold in the 100 kHz range the common mode of integrator 1's outputs
+  rings at about 600 kHz, overshoots its 20.2 mV move by 37.6 % and settles
+  to 0.2 mV in 16.2 us (59.4 % and 12.3 us at ss_cold_passives_low), against
+  no overshoot and 5.4 us at tt. It decays, so the closed loop is stable.
+
+VCM pin
+-------
+
+The figures in this section come from ``loops`` and ``vcm_step`` at the five
+corners and from ``vc2_op``, with the extracted lpf_rmos.
+
+- The VCM pin of lpf_core carries -267 to +260 nA (into the pin) against the
+  25 nA that the README and the datasheet give. Cause: the replica's ten
+  units send 246 to 250 nA out of lpf_vc2 into VCM at every corner
+  (``vc2_op``), and the composites' M2 branches draw current from VCM because
+  the OTAs' outputs sit 3 to 4 mV below it at ss_cold. In a scratch copy of
+  the vcm_step deck at ss_cold with a meter on each block's VCM pin, the four
+  composites drew 111 nA in the 100 kHz range and 433 nA in the 400 kHz
+  range, so the pin carried -140 and +183 nA. The current is well under the
+  1 uA that the pin table allows, and it hardly moves with VC1.
