@@ -560,8 +560,14 @@ schematic OTAs, replica and bias.
   load gates held has a pair of right-half-plane poles. At ss_cold |T| is only
   3.1 dB where the phase passes 180 degrees, and the curve comes within 0.42
   of -1 (0.33 at ss_cold_passives_low). OTA2 reads 63.4 degrees there, and both
-  OTAs read 71.9 degrees or more at tt, ff_hot and ff_hot_passives_high. The
-  cause is not traced, and the row stands in ``signoff/pending`` while the OTAs
+  OTAs read 71.9 degrees or more at tt, ff_hot and ff_hot_passives_high, and
+  OTA1 reads 68.0 degrees at ss_cold with the temperature at 70 C. In scratch
+  copies of the loops deck at ss_cold (100 kHz range, VC1 = 0.9 V), a 1 F
+  capacitor from each of OTA1's outputs to ground removed the phase rise
+  (44 dB, crossing at 4.8 MHz, 69 degrees), while one from the tail to VDD or
+  from n3 to ground did not. So the right-half-plane pair comes with the
+  output stage, as seen from x with the load gates held. The cause is not
+  traced further, and the row stands in ``signoff/pending`` while the OTAs
   are resized.
 - The same right-half-plane poles bring the return ratio to its unity
   crossing a whole turn above its phase at the lowest frequency, so the first
