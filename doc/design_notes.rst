@@ -544,3 +544,63 @@ Noise estimate
 - In ``noise``, the ratio r = R_T / R_S came out as exactly 2 at 100 kHz,
   because ngspice printed both resistances as whole numbers and Tcl divided
   them as integers. Fix: the division is made in floating point.
+
+Inner loops
+-----------
+
+The figures in this section come from ``signoff sim signoff/lpf.toml loops``
+at the five corners of ``signoff/lpf.toml``, with the extracted lpf_rmos and
+schematic OTAs, replica and bias.
+
+- OTA1's first-stage CM loop has 39.7 degrees of margin at ss_cold and
+  36.0 degrees at ss_cold_passives_low against 55, both in the 100 kHz range
+  at VC1 = 0.9 V, with the unity crossing at 1.41 and 1.45 MHz. Its return
+  ratio starts at 44 dB and falls at about 20 dB a decade above 10 kHz while
+  its phase rises by about 200 degrees up to 500 kHz, so the core with the
+  load gates held has a pair of right-half-plane poles. At ss_cold |T| is only
+  3.1 dB where the phase passes 180 degrees, and the curve comes within 0.42
+  of -1 (0.33 at ss_cold_passives_low). OTA2 reads 63.4 degrees there, and both
+  OTAs read 71.9 degrees or more at tt, ff_hot and ff_hot_passives_high, and
+  OTA1 reads 68.0 degrees at ss_cold with the temperature at 70 C. In scratch
+  copies of the loops deck at ss_cold (100 kHz range, VC1 = 0.9 V), a 1 F
+  capacitor from each of OTA1's outputs to ground removed the phase rise
+  (44 dB, crossing at 4.8 MHz, 69 degrees), while one from the tail to VDD or
+  from n3 to ground did not. So the right-half-plane pair comes with the
+  output stage, as seen from x with the load gates held. The cause is not
+  traced further, and the row stands in ``signoff/pending`` while the OTAs
+  are resized.
+- The same right-half-plane poles bring the return ratio to its unity
+  crossing a whole turn above its phase at the lowest frequency, so the first
+  reading at tt was 431.9 degrees for a true 71.9. Fix: ``loop_margin`` takes
+  each margin within one turn.
+- A count of the curve's turns about -1 was tried as a check on each loop. At
+  ff_hot the return ratio peaks at 55 dB near 280 kHz and its phase moved
+  118 degrees between two points, at 20 and at 50 points a decade, so the
+  count could not be read. Fix: the bench reads the margin at each unity
+  crossing, where the phase must move less than 30 degrees between points,
+  and prints the curve's closest approach to -1, which needs no phase.
+- At ss_cold, ngspice's note on gmin stepping (stderr) split the printed VCM
+  pin current of the next condition in the log, and the bench failed. Fix:
+  each current is printed to a file of its own.
+- A 20 mV step on VCM (``signoff sim signoff/lpf.toml vcm_step``, VC1 =
+  1.1 V, inputs stepped with VCM) shows the same loop in the time domain. At
+  ss_cold in the 100 kHz range the common mode of integrator 1's outputs
+  rings at about 600 kHz, overshoots its 20.2 mV move by 37.6 % and settles
+  to 0.2 mV in 16.2 us (59.4 % and 12.3 us at ss_cold_passives_low), against
+  no overshoot and 5.4 us at tt. It decays, so the closed loop is stable.
+
+VCM pin
+-------
+
+The figures in this section come from ``loops`` and ``vcm_step`` at the five
+corners and from ``vc2_op``, with the extracted lpf_rmos.
+
+- The VCM pin of lpf_core carries -267 to +260 nA (into the pin) against the
+  25 nA that the README and the datasheet give. Cause: the replica's ten
+  units send 246 to 250 nA out of lpf_vc2 into VCM at every corner
+  (``vc2_op``), and the composites' M2 branches draw current from VCM because
+  the OTAs' outputs sit 3 to 4 mV below it at ss_cold. In a scratch copy of
+  the vcm_step deck at ss_cold with a meter on each block's VCM pin, the four
+  composites drew 111 nA in the 100 kHz range and 433 nA in the 400 kHz
+  range, so the pin carried -140 and +183 nA. The current is well under the
+  1 uA that the pin table allows, and it hardly moves with VC1.
