@@ -77,7 +77,7 @@ clean:
 # Crossings of the specification's ranges, outside CI
 CROSSINGS = ss_hot,ff_hot_low,ff_cold,ss_cold_passives_low,ff_hot_passives_high
 crossings: netlists extracted
-	signoff sim signoff/crossings/lpf_crossings.toml tune stab start thd \
+	signoff sim signoff/crossings/lpf_crossings.toml tune stab loops start thd \
 		--corner $(CROSSINGS) --out build/signoff/crossings
 
 # The filter's tuned VC1 against an on-chip master's DC balance at every
