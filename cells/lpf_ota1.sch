@@ -12,7 +12,7 @@ C {ipin.sym} 0 -520 0 0 {name=p5 lab=VCM}
 C {iopin.sym} 0 -500 0 0 {name=p6 lab=IB}
 C {iopin.sym} 0 -480 0 0 {name=p7 lab=VDD}
 C {iopin.sym} 0 -460 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MB L=1 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MB L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 -370 0 0 {name=l10 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 180 -400 0 0 {name=l11 sig_type=std_logic lab=IB}
@@ -126,12 +126,12 @@ C {lab_pin.sym} 2200 -220 0 0 {name=l86 sig_type=std_logic lab=vcs}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -250 0 0 {name=CM2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2300 -280 0 0 {name=l87 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2300 -220 0 0 {name=l88 sig_type=std_logic lab=vcs}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -100 0 0 {name=MC1 L=6 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -100 0 0 {name=MC1 L=6 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -130 0 0 {name=l89 sig_type=std_logic lab=ctail}
 C {lab_pin.sym} 2020 -70 0 0 {name=l90 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1980 -100 0 0 {name=l91 sig_type=std_logic lab=vcs}
 C {lab_pin.sym} 2020 -100 0 0 {name=l92 sig_type=std_logic lab=ctail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -100 0 0 {name=MC2 L=6 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -100 0 0 {name=MC2 L=6 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -130 0 0 {name=l93 sig_type=std_logic lab=ctail}
 C {lab_pin.sym} 2220 -70 0 0 {name=l94 sig_type=std_logic lab=pcm}
 C {lab_pin.sym} 2180 -100 0 0 {name=l95 sig_type=std_logic lab=VCM}

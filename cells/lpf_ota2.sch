@@ -12,12 +12,12 @@ C {ipin.sym} 0 -520 0 0 {name=p5 lab=VCM}
 C {iopin.sym} 0 -500 0 0 {name=p6 lab=IB}
 C {iopin.sym} 0 -480 0 0 {name=p7 lab=VDD}
 C {iopin.sym} 0 -460 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MB L=1 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MB L=1 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 -370 0 0 {name=l10 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 180 -400 0 0 {name=l11 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 220 -400 0 0 {name=l12 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=MT L=1 W=256 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=MT L=1 W=240 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 -370 0 0 {name=l14 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 380 -400 0 0 {name=l15 sig_type=std_logic lab=IB}
@@ -74,22 +74,22 @@ C {lab_pin.sym} 1100 -70 0 0 {name=l52 sig_type=std_logic lab=cm1}
 T {Loads as far into strong inversion as the pair's vds at ff_hot allows, so their mismatch is divided by the pair's higher gm/Id} 780 -200 0 0 0.2 0.2 {}
 T {Sense capacitors bypass the load gates. Smaller ones let the first-stage CM loop oscillate at ss_cold} 780 -180 0 0 0.2 0.2 {}
 T {RB1 and RB2 isolate the sense capacitors from x1 above a few MHz. Tied to x1 directly, the capacitors set the second pole (a 1.35 pF Miller trial gave OTA1 52 against 71 degrees at ff_hot)} 780 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 0 0 0 {name=MD1 L=1 W=55 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 0 0 0 {name=MD1 L=1 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 0 {name=l53 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1280 0 0 0 {name=l54 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1320 30 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 0 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=MD2 L=1 W=55 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=MD2 L=1 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l57 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1480 0 0 0 {name=l58 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1520 30 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 0 0 0 {name=l60 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -400 0 0 {name=MP1 L=1 W=11 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -400 0 0 {name=MP1 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 -430 0 0 {name=l61 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1320 -370 0 0 {name=l62 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1280 -400 0 0 {name=l63 sig_type=std_logic lab=pcm}
 C {lab_pin.sym} 1320 -400 0 0 {name=l64 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -400 0 0 {name=MP2 L=1 W=11 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -400 0 0 {name=MP2 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -430 0 0 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 -370 0 0 {name=l66 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1480 -400 0 0 {name=l67 sig_type=std_logic lab=pcm}
@@ -126,12 +126,12 @@ C {lab_pin.sym} 2200 -220 0 0 {name=l86 sig_type=std_logic lab=vcs}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -250 0 0 {name=CM2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2300 -280 0 0 {name=l87 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2300 -220 0 0 {name=l88 sig_type=std_logic lab=vcs}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -100 0 0 {name=MC1 L=6 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -100 0 0 {name=MC1 L=6 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -130 0 0 {name=l89 sig_type=std_logic lab=ctail}
 C {lab_pin.sym} 2020 -70 0 0 {name=l90 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1980 -100 0 0 {name=l91 sig_type=std_logic lab=vcs}
 C {lab_pin.sym} 2020 -100 0 0 {name=l92 sig_type=std_logic lab=ctail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -100 0 0 {name=MC2 L=6 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -100 0 0 {name=MC2 L=6 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -130 0 0 {name=l93 sig_type=std_logic lab=ctail}
 C {lab_pin.sym} 2220 -70 0 0 {name=l94 sig_type=std_logic lab=pcm}
 C {lab_pin.sym} 2180 -100 0 0 {name=l95 sig_type=std_logic lab=VCM}

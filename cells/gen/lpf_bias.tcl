@@ -13,9 +13,13 @@ set unitW 6
 set unitL 10
 
 # reference and OTA mirrors
-nmos nfet_01v8_lvt {MR[3:0]} 200 0 $unitW $unitL 1 {D IBIAS G IBIAS S VSS B VSS}
-nmos nfet_01v8_lvt {MA[1:0]} 400 0 $unitW $unitL 1 {D IB1 G IBIAS S VSS B VSS}
-nmos nfet_01v8_lvt {MB[2:0]} 600 0 $unitW $unitL 1 {D IB2 G IBIAS S VSS B VSS}
+# Separate instances rather than xschem arrays, so that ngspice can read each
+# unit's operating point (it can't address MA[0]).
+foreach {name drain count y} {MR IBIAS 4 -200 MA IB1 1 -400 MB IB2 1 -600} {
+  for {set unit 0} {$unit < $count} {incr unit} {
+    nmos nfet_01v8_lvt $name$unit [expr {200 + 100 * $unit}] $y $unitW $unitL 1 [list D $drain G IBIAS S VSS B VSS]
+  }
+}
 note 160 80 "2.5 uA a unit: four take the 10 uA reference, two feed OTA1 and three OTA2"
 note 160 100 "60 um2 units at W/L = 0.6 sit in moderate inversion, 0.6 % sigma of current each"
 

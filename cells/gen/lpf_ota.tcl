@@ -5,20 +5,20 @@ source [file join [file dirname [info script]] sch.tcl]
 # res_high_po (about 1 kOhm per um).
 set sizes {
   lpf_ota1 {
-    bias {64 1 16} tail {256 1 64} ctail {4 1 1}
+    bias {32 1 8} tail {256 1 64} ctail {4 1 1}
     pair {600 2 60} load {36 6 4} sense 3000 sensecap {30 30} sensesep 25
     driver {75 1 15} pload {10 1 2}
     miller {22 22} null 7
     cmsense 1000 cmsensecap {6 6}
-    cmpair {12 6 2} cmload {2 8 1} cmcomp {24 24} cmnull 20
+    cmpair {48 6 8} cmload {2 8 1} cmcomp {24 24} cmnull 20
   }
   lpf_ota2 {
-    bias {64 1 16} tail {256 1 64} ctail {4 1 1}
+    bias {20 1 5} tail {240 1 60} ctail {4 1 1}
     pair {600 1.5 60} load {32 4 4} sense 1000 sensecap {26 26} sensesep 25
-    driver {55 1 11} pload {11 1 1}
+    driver {50 1 10} pload {10 1 1}
     miller {22 22} null 7
     cmsense 1000 cmsensecap {6 6}
-    cmpair {12 6 2} cmload {2 8 1} cmcomp {17 17} cmnull 14
+    cmpair {48 6 8} cmload {2 8 1} cmcomp {17 17} cmnull 14
   }
 }
 set cell [file rootname [file tail [lindex $argv 0]]]
