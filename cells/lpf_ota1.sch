@@ -57,18 +57,18 @@ C {sky130_fd_pr/res_high_po.sym} 900 -100 0 0 {name=RS2 W=0.35 L=3000 model=res_
 C {lab_pin.sym} 900 -130 0 0 {name=l40 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 900 -70 0 0 {name=l41 sig_type=std_logic lab=cm1}
 C {lab_pin.sym} 880 -100 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1000 -250 0 0 {name=RB1 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 -250 0 0 {name=RB1 W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -280 0 0 {name=l43 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1000 -220 0 0 {name=l44 sig_type=std_logic lab=xs1}
 C {lab_pin.sym} 980 -250 0 0 {name=l45 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1100 -250 0 0 {name=RB2 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 -250 0 0 {name=RB2 W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 -280 0 0 {name=l46 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1100 -220 0 0 {name=l47 sig_type=std_logic lab=xs2}
 C {lab_pin.sym} 1080 -250 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -100 0 0 {name=CS1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -100 0 0 {name=CS1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -130 0 0 {name=l49 sig_type=std_logic lab=xs1}
 C {lab_pin.sym} 1000 -70 0 0 {name=l50 sig_type=std_logic lab=cm1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -100 0 0 {name=CS2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -100 0 0 {name=CS2 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -130 0 0 {name=l51 sig_type=std_logic lab=xs2}
 C {lab_pin.sym} 1100 -70 0 0 {name=l52 sig_type=std_logic lab=cm1}
 T {Loads as far into strong inversion as the pair's vds at ff_hot allows, so their mismatch is divided by the pair's higher gm/Id} 780 -200 0 0 0.2 0.2 {}
@@ -97,10 +97,10 @@ C {lab_pin.sym} 1520 -400 0 0 {name=l68 sig_type=std_logic lab=VDD}
 T {Shorter than the loads to keep x1 fast, so the mirror ratio moves with the corner (OTA1 35 uA at ss_cold, 75 uA at ff_hot)} 1260 60 0 0 0.2 0.2 {}
 T {Wide, because their gm against the filter load sets the second pole. They draw most of the supply current} 1260 80 0 0 0.2 0.2 {}
 T {All of the load current comes from the CMFB, so both outputs can be pulled off VDD} 1260 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -250 0 0 {name=CC1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -250 0 0 {name=CC1 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -280 0 0 {name=l69 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1700 -220 0 0 {name=l70 sig_type=std_logic lab=z1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -250 0 0 {name=CC2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -250 0 0 {name=CC2 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -280 0 0 {name=l71 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1800 -220 0 0 {name=l72 sig_type=std_logic lab=z2}
 C {sky130_fd_pr/res_high_po.sym} 1700 -100 0 0 {name=RC1 W=0.35 L=7 model=res_high_po spiceprefix=X mult=1}

@@ -6,9 +6,9 @@ source [file join [file dirname [info script]] sch.tcl]
 set sizes {
   lpf_ota1 {
     bias {32 1 8} tail {256 1 64} ctail {4 1 1}
-    pair {600 2 60} load {36 6 4} sense 3000 sensecap {30 30} sensesep 25
+    pair {600 2 60} load {36 6 4} sense 3000 sensecap {40 40} sensesep 12
     driver {75 1 15} pload {10 1 2}
-    miller {22 22} null 7
+    miller {21 21} null 7
     cmsense 1000 cmsensecap {6 6}
     cmpair {48 6 8} cmload {2 8 1} cmcomp {24 24} cmnull 20
   }
