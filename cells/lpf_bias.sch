@@ -41,7 +41,7 @@ C {lab_pin.sym} 220 -630 0 0 {name=l27 sig_type=std_logic lab=IB2}
 C {lab_pin.sym} 180 -600 0 0 {name=l28 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 220 -570 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 -600 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {2.5 uA a unit: four take the 10 uA reference, two feed OTA1 and three OTA2} 160 80 0 0 0.2 0.2 {}
+T {2.5 uA a unit: four take the 10 uA reference, and one feeds each OTA} 160 80 0 0 0.2 0.2 {}
 T {60 um2 units at W/L = 0.6 sit in moderate inversion, 0.6 % sigma of current each} 160 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MS0 L=10 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l31 sig_type=std_logic lab=stack1}

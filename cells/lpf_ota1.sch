@@ -27,7 +27,7 @@ C {lab_pin.sym} 620 -430 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -370 0 0 {name=l18 sig_type=std_logic lab=ctail}
 C {lab_pin.sym} 580 -400 0 0 {name=l19 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 620 -400 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {Tail 4:1 of IB, wide so it keeps its vds at ss_cold. The CMFB tail is a small fraction of IB} 140 -480 0 0 0.2 0.2 {}
+T {Tail 8:1 (OTA1) and 12:1 (OTA2) of a 2.5 uA IB, so the diode costs little. Wide, so it keeps its vds at ss_cold. The CMFB tail is a small fraction of IB} 140 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M1 L=2 W=600 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l21 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 -170 0 0 {name=l22 sig_type=std_logic lab=x1}
@@ -72,8 +72,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -100 0 0 {name=CS2 model=cap_mim_m3_1 W=4
 C {lab_pin.sym} 1100 -130 0 0 {name=l51 sig_type=std_logic lab=xs2}
 C {lab_pin.sym} 1100 -70 0 0 {name=l52 sig_type=std_logic lab=cm1}
 T {Loads as far into strong inversion as the pair's vds at ff_hot allows, so their mismatch is divided by the pair's higher gm/Id} 780 -200 0 0 0.2 0.2 {}
-T {Sense capacitors bypass the load gates. Smaller ones let the first-stage CM loop oscillate at ss_cold} 780 -180 0 0 0.2 0.2 {}
-T {RB1 and RB2 isolate the sense capacitors from x1 above a few MHz. Tied to x1 directly, the capacitors set the second pole (a 1.35 pF Miller trial gave OTA1 52 against 71 degrees at ff_hot)} 780 -160 0 0 0.2 0.2 {}
+T {Sense capacitors bypass the load gates. With the CMFB loop inside, the first-stage CM loop is non-minimum-phase at ss_cold and needs this bypass up to its 2 to 3 MHz crossing} 780 -180 0 0 0.2 0.2 {}
+T {RB1 and RB2 isolate the sense capacitors from x1 above a few MHz. Tied to x1 directly, the capacitors set the second pole (a 1.35 pF Miller trial gave OTA1 52 against 71 degrees at ff_hot). In OTA1 a longer RB costs the first-stage CM margin at ss_cold (36 degrees at 50 kOhm)} 780 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 0 0 0 {name=MD1 L=1 W=75 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 0 {name=l53 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1280 0 0 0 {name=l54 sig_type=std_logic lab=x1}
@@ -111,7 +111,7 @@ C {sky130_fd_pr/res_high_po.sym} 1800 -100 0 0 {name=RC2 W=0.35 L=7 model=res_hi
 C {lab_pin.sym} 1800 -130 0 0 {name=l76 sig_type=std_logic lab=z2}
 C {lab_pin.sym} 1800 -70 0 0 {name=l77 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1780 -100 0 0 {name=l78 sig_type=std_logic lab=VSS}
-T {About 1 pF each. At 0.8 pF OTA1's margin at ff_hot fell to about 50 degrees} 1680 -330 0 0 0.2 0.2 {}
+T {About 1 pF each, a little less in OTA1, whose larger sense capacitors load x1 at 1 MHz. At 0.8 pF OTA1's margin at ff_hot fell to about 50 degrees} 1680 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 -250 0 0 {name=RM1 W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -280 0 0 {name=l79 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 2000 -220 0 0 {name=l80 sig_type=std_logic lab=vcs}
@@ -156,6 +156,6 @@ C {lab_pin.sym} 2400 -220 0 0 {name=l109 sig_type=std_logic lab=OUTP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -250 0 0 {name=CF2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2500 -280 0 0 {name=l110 sig_type=std_logic lab=zf}
 C {lab_pin.sym} 2500 -220 0 0 {name=l111 sig_type=std_logic lab=OUTN}
-T {Mirror-loaded pair drives the output loads' gates directly, for gain in the CM loop. Long devices give it about 38 dB at tt} 1980 -480 0 0 0.2 0.2 {}
+T {Mirror-loaded pair drives the output loads' gates directly, for gain in the CM loop. Long devices give it about 38 dB at tt. Wide, so its vsg leaves MCT saturated at ss_cold} 1980 -480 0 0 0.2 0.2 {}
 T {CF1 and CF2 split its poles and RF moves their zero. zf carries no DM signal, so they load the outputs only as capacitance} 1980 -460 0 0 0.2 0.2 {}
 T {Typed out by cells/gen/lpf_ota.tcl; edit that script, not this file} 0 -700 0 0 0.2 0.2 {}

@@ -20,7 +20,7 @@ foreach {name drain count y} {MR IBIAS 4 -200 MA IB1 1 -400 MB IB2 1 -600} {
     nmos nfet_01v8_lvt $name$unit [expr {200 + 100 * $unit}] $y $unitW $unitL 1 [list D $drain G IBIAS S VSS B VSS]
   }
 }
-note 160 80 "2.5 uA a unit: four take the 10 uA reference, two feed OTA1 and three OTA2"
+note 160 80 "2.5 uA a unit: four take the 10 uA reference, and one feeds each OTA"
 note 160 100 "60 um2 units at W/L = 0.6 sit in moderate inversion, 0.6 % sigma of current each"
 
 # replica current

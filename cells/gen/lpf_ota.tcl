@@ -38,7 +38,7 @@ port iopin VSS 0 -460
 pmos pfet_01v8_lvt MB 200 -400 {*}[size bias] {S VDD D IB G IB B VDD}
 pmos pfet_01v8_lvt MT 400 -400 {*}[size tail] {S VDD D tail G IB B VDD}
 pmos pfet_01v8_lvt MCT 600 -400 {*}[size ctail] {S VDD D ctail G IB B VDD}
-note 140 -480 "Tail 4:1 of IB, wide so it keeps its vds at ss_cold. The CMFB tail is a small fraction of IB"
+note 140 -480 "Tail 8:1 (OTA1) and 12:1 (OTA2) of a 2.5 uA IB, so the diode costs little. Wide, so it keeps its vds at ss_cold. The CMFB tail is a small fraction of IB"
 
 # input pair
 pmos pfet_01v8_lvt M1 400 -200 {*}[size pair] {S tail D x1 G INP B tail}
@@ -55,8 +55,8 @@ res RB2 1100 -250 0.35 [size sensesep] {P x2 M xs2 B VSS}
 cap CS1 1000 -100 {*}[size sensecap] {c0 xs1 c1 cm1}
 cap CS2 1100 -100 {*}[size sensecap] {c0 xs2 c1 cm1}
 note 780 -200 "Loads as far into strong inversion as the pair's vds at ff_hot allows, so their mismatch is divided by the pair's higher gm/Id"
-note 780 -180 "Sense capacitors bypass the load gates. Smaller ones let the first-stage CM loop oscillate at ss_cold"
-note 780 -160 "RB1 and RB2 isolate the sense capacitors from x1 above a few MHz. Tied to x1 directly, the capacitors set the second pole (a 1.35 pF Miller trial gave OTA1 52 against 71 degrees at ff_hot)"
+note 780 -180 "Sense capacitors bypass the load gates. With the CMFB loop inside, the first-stage CM loop is non-minimum-phase at ss_cold and needs this bypass up to its 2 to 3 MHz crossing"
+note 780 -160 "RB1 and RB2 isolate the sense capacitors from x1 above a few MHz. Tied to x1 directly, the capacitors set the second pole (a 1.35 pF Miller trial gave OTA1 52 against 71 degrees at ff_hot). In OTA1 a longer RB costs the first-stage CM margin at ss_cold (36 degrees at 50 kOhm)"
 
 # output stage
 nmos nfet_01v8_lvt MD1 1300 0 {*}[size driver] {D OUTP G x1 S VSS B VSS}
@@ -72,7 +72,7 @@ cap CC1 1700 -250 {*}[size miller] {c0 x1 c1 z1}
 cap CC2 1800 -250 {*}[size miller] {c0 x2 c1 z2}
 res RC1 1700 -100 0.35 [size null] {P z1 M OUTP B VSS}
 res RC2 1800 -100 0.35 [size null] {P z2 M OUTN B VSS}
-note 1680 -330 "About 1 pF each. At 0.8 pF OTA1's margin at ff_hot fell to about 50 degrees"
+note 1680 -330 "About 1 pF each, a little less in OTA1, whose larger sense capacitors load x1 at 1 MHz. At 0.8 pF OTA1's margin at ff_hot fell to about 50 degrees"
 
 # CMFB sense
 res RM1 2000 -250 0.35 [size cmsense] {P OUTP M vcs B VSS}
@@ -88,7 +88,7 @@ nmos nfet_01v8_lvt MN4 2200 100 {*}[size cmload] {D pcm G n3 S VSS B VSS}
 res RF 2400 -100 0.35 [size cmnull] {P pcm M zf B VSS}
 cap CF1 2400 -250 {*}[size cmcomp] {c0 zf c1 OUTP}
 cap CF2 2500 -250 {*}[size cmcomp] {c0 zf c1 OUTN}
-note 1980 -480 "Mirror-loaded pair drives the output loads' gates directly, for gain in the CM loop. Long devices give it about 38 dB at tt"
+note 1980 -480 "Mirror-loaded pair drives the output loads' gates directly, for gain in the CM loop. Long devices give it about 38 dB at tt. Wide, so its vsg leaves MCT saturated at ss_cold"
 note 1980 -460 "CF1 and CF2 split its poles and RF moves their zero. zf carries no DM signal, so they load the outputs only as capacitance"
 
 save [lindex $argv 0]
