@@ -57,11 +57,11 @@ C {sky130_fd_pr/res_high_po.sym} 900 -100 0 0 {name=RS2 W=0.35 L=3000 model=res_
 C {lab_pin.sym} 900 -130 0 0 {name=l40 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 900 -70 0 0 {name=l41 sig_type=std_logic lab=cm1}
 C {lab_pin.sym} 880 -100 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1000 -250 0 0 {name=RB1 W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 -250 0 0 {name=RB1 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -280 0 0 {name=l43 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1000 -220 0 0 {name=l44 sig_type=std_logic lab=xs1}
 C {lab_pin.sym} 980 -250 0 0 {name=l45 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1100 -250 0 0 {name=RB2 W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 -250 0 0 {name=RB2 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 -280 0 0 {name=l46 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1100 -220 0 0 {name=l47 sig_type=std_logic lab=xs2}
 C {lab_pin.sym} 1080 -250 0 0 {name=l48 sig_type=std_logic lab=VSS}

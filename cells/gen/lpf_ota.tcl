@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] sch.tcl]
 set sizes {
   lpf_ota1 {
     bias {32 1 8} tail {256 1 64} ctail {4 1 1}
-    pair {600 2 60} load {36 6 4} sense 3000 sensecap {40 40} sensesep 12
+    pair {600 2 60} load {36 6 4} sense 3000 sensecap {40 40} sensesep 9
     driver {75 1 15} pload {10 1 2}
     miller {21 21} null 7
     cmsense 1000 cmsensecap {6 6}
