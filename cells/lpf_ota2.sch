@@ -84,12 +84,12 @@ C {lab_pin.sym} 1520 -30 0 0 {name=l57 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1480 0 0 0 {name=l58 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1520 30 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 0 0 0 {name=l60 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -400 0 0 {name=MP1 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -400 0 0 {name=MP1 L=1 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 -430 0 0 {name=l61 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1320 -370 0 0 {name=l62 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1280 -400 0 0 {name=l63 sig_type=std_logic lab=pcm}
 C {lab_pin.sym} 1320 -400 0 0 {name=l64 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -400 0 0 {name=MP2 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -400 0 0 {name=MP2 L=1 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -430 0 0 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 -370 0 0 {name=l66 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1480 -400 0 0 {name=l67 sig_type=std_logic lab=pcm}
