@@ -103,11 +103,11 @@ C {lab_pin.sym} 1700 -220 0 0 {name=l70 sig_type=std_logic lab=z1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -250 0 0 {name=CC2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -280 0 0 {name=l71 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1800 -220 0 0 {name=l72 sig_type=std_logic lab=z2}
-C {sky130_fd_pr/res_high_po.sym} 1700 -100 0 0 {name=RC1 W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1700 -100 0 0 {name=RC1 W=0.35 L=7.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 -130 0 0 {name=l73 sig_type=std_logic lab=z1}
 C {lab_pin.sym} 1700 -70 0 0 {name=l74 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1680 -100 0 0 {name=l75 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1800 -100 0 0 {name=RC2 W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 -100 0 0 {name=RC2 W=0.35 L=7.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -130 0 0 {name=l76 sig_type=std_logic lab=z2}
 C {lab_pin.sym} 1800 -70 0 0 {name=l77 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1780 -100 0 0 {name=l78 sig_type=std_logic lab=VSS}

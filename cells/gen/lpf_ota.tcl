@@ -16,7 +16,7 @@ set sizes {
     bias {20 1 5} tail {240 1 60} ctail {4 1 1}
     pair {600 1.5 60} load {32 4 4} sense 1000 sensecap {26 26} sensesep 25
     driver {50 1 10} pload {9 1 1}
-    miller {22 22} null 8
+    miller {22 22} null 7.5
     cmsense 1000 cmsensecap {6 6}
     cmpair {48 6 8} cmload {2 8 1} cmcomp {17 17} cmnull 14
   }
