@@ -553,7 +553,7 @@ The figures in this section come from ``ota_op``, ``stab``, ``func``,
 schematic OTAs, replica and bias. The first-stage CM loop margins come from a
 scratch deck outside the project: the ``ota_op`` deck of lpf_core with ML1 and
 ML2's gates moved from cm1 to a node of their own, and a Middlebrook voltage and
-current injection between the two (AC, 1 kHz to 1 GHz).
+current injection between the two (AC, 1 kHz to 1 GHz, both ranges).
 
 ``ota_op`` now runs lpf_core with the ADC load and prints vds - vdsat of MT,
 MCT, the lpf_bias outputs (IB1, IB2 and the top unit of the IREP stack) and the
@@ -563,35 +563,40 @@ least as ``headroom_mv``. The row ``tail_headroom`` holds it to 20 mV.
 - At ss_cold MCT had 18 mV of headroom in lpf_ota1 and -6 mV in lpf_ota2.
   Cause: the CMFB pair (12 x 6 um) needed 0.57 V of vsg at VCM = 0.45 V and
   1.1 V. Fix: a pair four times as wide (48 x 6 um), which gives 80 and 48 mV.
+  The least headroom is now 37.7 mV (lpf_ota2's MT at ss_cold).
 - The wider pair lowers ctail by about 40 mV, so at ff_hot its vds shrinks,
   and with lpf_ota2's drivers trimmed (below) that OTA's CMFB loop gain fell
-  from 47.5 to 39.4 dB. Fix: the output loads of lpf_ota2 are narrowed in
-  step with the drivers (10 um), which keeps their vsg and gives 43.7 dB. The
-  output common mode at ff_hot stays within 0.8 mV of VCM.
+  from 47.5 to 39.4 dB. Fix: lpf_ota2's output loads are 9 um wide instead of
+  11 um, so their vsg rises and pcm falls (48.7 dB at ff_hot). Its CMFB margin
+  is 67.3 degrees at ss_cold_passives_low, against 76.9 degrees before.
 - The supply current was 288.2 uA at tt with CLK stopped. Of this, 12.5 uA ran
   in the OTAs' MB diodes. Fix: one 2.5 uA lpf_bias unit feeds each diode, and
   the diodes mirror 8:1 (lpf_ota1) and 12:1 (lpf_ota2) into tails of the
   same current, which saves 7.5 uA. lpf_ota2's drivers are 10 fingers instead
-  of 11, which saves another 9 uA there. lpf_ota2's DM margin fell by at most
-  1.2 degrees (59.7 degrees at ss_cold_passives_low). ``supply`` now reads
-  271.3 uA (100 kHz range) and 271.4 uA (400 kHz range) at tt.
+  of 11, which saves another 9 uA there and cost 1.2 degrees of its DM margin
+  at ss_cold_passives_low (59.7 degrees). Nulling resistors of 8 kOhm
+  instead of 7 kOhm gave 61.3 degrees there but 59.0 degrees at
+  ff_hot_passives_high. Fix: 7.5 kOhm, which gives 60.5 and 60.6 degrees. The
+  supply current is now 271.3 uA (100 kHz range) and 271.4 uA (400 kHz range)
+  at tt, and the least DM margin of either OTA is 60.5 degrees, against
+  58.1 degrees before.
 - lpf_ota1's first-stage CM loop had 47.9 degrees of margin at ss_cold in the
   100 kHz range (62.1 degrees in the 400 kHz range, 76 to 80 degrees at
   ff_hot). Its return ratio holds 44 dB at DC, and its phase rises past
   180 degrees near 630 kHz while the gain falls. Cause: we read the rise of
   about 270 degrees as a pair of right-half-plane poles of the opened loop
   (the output CMFB loop with x1's common mode left free), so the margin grows
-  with the crossing frequency, which the sense capacitors set. A series resistor of 50 kOhm
-  instead of 25 kOhm gave 36 degrees, and smaller output-CMFB capacitors
-  (16 x 16 um) 44 degrees. Fix: sense capacitors of 40 x 40 um behind
-  12 kOhm, which give 58.5 degrees at ss_cold (69.3 in the 400 kHz range) and
-  80.2 degrees at ff_hot. lpf_ota2 reads 74.6 degrees or more.
+  with the crossing frequency, which the sense capacitors set. A series
+  resistor of 50 kOhm instead of 25 kOhm gave 36 degrees, and smaller
+  output-CMFB capacitors (16 x 16 um) 44 degrees. Fix: sense capacitors of
+  40 x 40 um behind 9 kOhm, which give 60.7 degrees at ss_cold, 59.0 degrees at
+  ss_cold_passives_low and 82 degrees or more at tt and ff_hot. lpf_ota2
+  reads 73.3 degrees or more.
 - The larger sense capacitors load x1 at 1 MHz, where ``stab`` reads the GBW,
   and lpf_ota1's GBW fell from 18.5 to 17.5 MHz at ss_cold and from 31.9 to
   30.4 MHz at ff_hot, while its DM margin rose by 5 to 9 degrees. Fix: Miller
   capacitors of 21 x 21 um instead of 22 x 22 um. lpf_ota1 now reads 19.5,
-  27.7 and 33.7 MHz at ss_cold, tt and ff_hot, and its least DM margin is
-  61.2 degrees (ff_hot) against 59.9 degrees before.
+  27.7 and 33.7 MHz at ss_cold, tt and ff_hot.
 - ngspice can't address the operating point of an instance of an xschem array
   (MA[0] and the like). Fix: lpf_bias writes each unit as its own instance
   (MR0 to MR3, MA0, MB0), and ``ota_op`` reads lpf_vc2's arrayed mirrors
