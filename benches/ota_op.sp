@@ -105,11 +105,12 @@ foreach range 100k 400k
   let vc2_replica_mv = 1000 * (v(vddio) - v(xdut.xvc2.replica) - abs(@m.xmirrorprobe.msky130_fd_pr__pfet_01v8[vdsat]))
   let vc2_bias_mv = 1000 * (v(vddio) - v(xdut.xvc2.bias) - abs(@m.xdut.xvc2.xmp_bias.msky130_fd_pr__pfet_01v8[vdsat]))
   let vc2_tail_mv = 1000 * (v(xdut.xvc2.tail) - @m.xtailprobe.msky130_fd_pr__nfet_01v8[vdsat])
-  print vc2_replica_mv vc2_bias_mv vc2_tail_mv
+  let vc2_load_mv = 1000 * (v(vddio) - v(xdut.vc2) - abs(@m.xdut.xvc2.xmp_load_out.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+  print vc2_replica_mv vc2_bias_mv vc2_tail_mv vc2_load_mv
 
   * WORST HEADROOM
   let headroom_mv = ota1_mt_mv
-  foreach name ota1_mct_mv ota2_mt_mv ota2_mct_mv bias_ib1_mv bias_ib2_mv bias_irep_mv vc2_replica_mv vc2_bias_mv vc2_tail_mv
+  foreach name ota1_mct_mv ota2_mt_mv ota2_mct_mv bias_ib1_mv bias_ib2_mv bias_irep_mv vc2_replica_mv vc2_bias_mv vc2_tail_mv vc2_load_mv
     if $name < headroom_mv
       let headroom_mv = $name
     end

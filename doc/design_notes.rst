@@ -556,9 +556,10 @@ ML2's gates moved from cm1 to a node of their own, and a Middlebrook voltage and
 current injection between the two (AC, 1 kHz to 1 GHz, both ranges).
 
 ``ota_op`` now runs lpf_core with the ADC load and prints vds - vdsat of MT,
-MCT, the lpf_bias outputs (IB1, IB2 and the top unit of the IREP stack) and the
-replica, bias and buffer-tail mirrors of lpf_vc2, in both ranges, with their
-least as ``headroom_mv``. The row ``tail_headroom`` holds it to 20 mV.
+MCT, the lpf_bias outputs (IB1, IB2 and the top unit of the IREP stack) and
+the replica, bias, buffer-tail and buffer-load mirrors of lpf_vc2, in both
+ranges, with their least as ``headroom_mv``. The row ``tail_headroom`` holds
+it to 20 mV.
 
 - At ss_cold MCT had 18 mV of headroom in lpf_ota1 and -6 mV in lpf_ota2.
   Cause: the CMFB pair (12 x 6 um) needed 0.57 V of vsg at VCM = 0.45 V and
