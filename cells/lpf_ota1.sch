@@ -12,7 +12,7 @@ C {ipin.sym} 0 -520 0 0 {name=p5 lab=VCM}
 C {iopin.sym} 0 -500 0 0 {name=p6 lab=IB}
 C {iopin.sym} 0 -480 0 0 {name=p7 lab=VDD}
 C {iopin.sym} 0 -460 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MB L=1 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MB L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 -370 0 0 {name=l10 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 180 -400 0 0 {name=l11 sig_type=std_logic lab=IB}
@@ -27,7 +27,7 @@ C {lab_pin.sym} 620 -430 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -370 0 0 {name=l18 sig_type=std_logic lab=ctail}
 C {lab_pin.sym} 580 -400 0 0 {name=l19 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 620 -400 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {Tail 4:1 of IB, wide so it keeps its vds at ss_cold. The CMFB tail is a small fraction of IB} 140 -480 0 0 0.2 0.2 {}
+T {Tail 8:1 (OTA1) and 12:1 (OTA2) of a 2.5 uA IB, so the diode costs little. Wide, so it keeps its vds at ss_cold. The CMFB tail is a small fraction of IB} 140 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M1 L=2 W=600 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l21 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 -170 0 0 {name=l22 sig_type=std_logic lab=x1}
@@ -57,23 +57,23 @@ C {sky130_fd_pr/res_high_po.sym} 900 -100 0 0 {name=RS2 W=0.35 L=3000 model=res_
 C {lab_pin.sym} 900 -130 0 0 {name=l40 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 900 -70 0 0 {name=l41 sig_type=std_logic lab=cm1}
 C {lab_pin.sym} 880 -100 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1000 -250 0 0 {name=RB1 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 -250 0 0 {name=RB1 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -280 0 0 {name=l43 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1000 -220 0 0 {name=l44 sig_type=std_logic lab=xs1}
 C {lab_pin.sym} 980 -250 0 0 {name=l45 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1100 -250 0 0 {name=RB2 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 -250 0 0 {name=RB2 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 -280 0 0 {name=l46 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1100 -220 0 0 {name=l47 sig_type=std_logic lab=xs2}
 C {lab_pin.sym} 1080 -250 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -100 0 0 {name=CS1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -100 0 0 {name=CS1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -130 0 0 {name=l49 sig_type=std_logic lab=xs1}
 C {lab_pin.sym} 1000 -70 0 0 {name=l50 sig_type=std_logic lab=cm1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -100 0 0 {name=CS2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -100 0 0 {name=CS2 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -130 0 0 {name=l51 sig_type=std_logic lab=xs2}
 C {lab_pin.sym} 1100 -70 0 0 {name=l52 sig_type=std_logic lab=cm1}
 T {Loads as far into strong inversion as the pair's vds at ff_hot allows, so their mismatch is divided by the pair's higher gm/Id} 780 -200 0 0 0.2 0.2 {}
-T {Sense capacitors bypass the load gates. Smaller ones let the first-stage CM loop oscillate at ss_cold} 780 -180 0 0 0.2 0.2 {}
-T {RB1 and RB2 isolate the sense capacitors from x1 above a few MHz. Tied to x1 directly, the capacitors set the second pole (a 1.35 pF Miller trial gave OTA1 52 against 71 degrees at ff_hot)} 780 -160 0 0 0.2 0.2 {}
+T {Sense capacitors bypass the load gates. With the CMFB loop inside, the first-stage CM loop is non-minimum-phase at ss_cold and needs this bypass up to its 2 to 3 MHz crossing} 780 -180 0 0 0.2 0.2 {}
+T {RB1 and RB2 isolate the sense capacitors from x1 above a few MHz. Tied to x1 directly, the capacitors set the second pole (a 1.35 pF Miller trial gave OTA1 52 against 71 degrees at ff_hot). In OTA1 a longer RB costs the first-stage CM margin at ss_cold (36 degrees at 50 kOhm)} 780 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 0 0 0 {name=MD1 L=1 W=75 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 0 {name=l53 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1280 0 0 0 {name=l54 sig_type=std_logic lab=x1}
@@ -97,10 +97,10 @@ C {lab_pin.sym} 1520 -400 0 0 {name=l68 sig_type=std_logic lab=VDD}
 T {Shorter than the loads to keep x1 fast, so the mirror ratio moves with the corner (OTA1 35 uA at ss_cold, 75 uA at ff_hot)} 1260 60 0 0 0.2 0.2 {}
 T {Wide, because their gm against the filter load sets the second pole. They draw most of the supply current} 1260 80 0 0 0.2 0.2 {}
 T {All of the load current comes from the CMFB, so both outputs can be pulled off VDD} 1260 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -250 0 0 {name=CC1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -250 0 0 {name=CC1 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -280 0 0 {name=l69 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1700 -220 0 0 {name=l70 sig_type=std_logic lab=z1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -250 0 0 {name=CC2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -250 0 0 {name=CC2 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -280 0 0 {name=l71 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1800 -220 0 0 {name=l72 sig_type=std_logic lab=z2}
 C {sky130_fd_pr/res_high_po.sym} 1700 -100 0 0 {name=RC1 W=0.35 L=7 model=res_high_po spiceprefix=X mult=1}
@@ -111,7 +111,7 @@ C {sky130_fd_pr/res_high_po.sym} 1800 -100 0 0 {name=RC2 W=0.35 L=7 model=res_hi
 C {lab_pin.sym} 1800 -130 0 0 {name=l76 sig_type=std_logic lab=z2}
 C {lab_pin.sym} 1800 -70 0 0 {name=l77 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1780 -100 0 0 {name=l78 sig_type=std_logic lab=VSS}
-T {About 1 pF each. At 0.8 pF OTA1's margin at ff_hot fell to about 50 degrees} 1680 -330 0 0 0.2 0.2 {}
+T {About 1 pF each, a little less in OTA1, whose larger sense capacitors load x1 at 1 MHz. At 0.8 pF OTA1's margin at ff_hot fell to about 50 degrees} 1680 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 -250 0 0 {name=RM1 W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -280 0 0 {name=l79 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 2000 -220 0 0 {name=l80 sig_type=std_logic lab=vcs}
@@ -126,12 +126,12 @@ C {lab_pin.sym} 2200 -220 0 0 {name=l86 sig_type=std_logic lab=vcs}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -250 0 0 {name=CM2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2300 -280 0 0 {name=l87 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2300 -220 0 0 {name=l88 sig_type=std_logic lab=vcs}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -100 0 0 {name=MC1 L=6 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -100 0 0 {name=MC1 L=6 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -130 0 0 {name=l89 sig_type=std_logic lab=ctail}
 C {lab_pin.sym} 2020 -70 0 0 {name=l90 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1980 -100 0 0 {name=l91 sig_type=std_logic lab=vcs}
 C {lab_pin.sym} 2020 -100 0 0 {name=l92 sig_type=std_logic lab=ctail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -100 0 0 {name=MC2 L=6 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -100 0 0 {name=MC2 L=6 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -130 0 0 {name=l93 sig_type=std_logic lab=ctail}
 C {lab_pin.sym} 2220 -70 0 0 {name=l94 sig_type=std_logic lab=pcm}
 C {lab_pin.sym} 2180 -100 0 0 {name=l95 sig_type=std_logic lab=VCM}
@@ -156,6 +156,6 @@ C {lab_pin.sym} 2400 -220 0 0 {name=l109 sig_type=std_logic lab=OUTP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -250 0 0 {name=CF2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2500 -280 0 0 {name=l110 sig_type=std_logic lab=zf}
 C {lab_pin.sym} 2500 -220 0 0 {name=l111 sig_type=std_logic lab=OUTN}
-T {Mirror-loaded pair drives the output loads' gates directly, for gain in the CM loop. Long devices give it about 38 dB at tt} 1980 -480 0 0 0.2 0.2 {}
+T {Mirror-loaded pair drives the output loads' gates directly, for gain in the CM loop. Long devices give it about 38 dB at tt. Wide, so its vsg leaves MCT saturated at ss_cold} 1980 -480 0 0 0.2 0.2 {}
 T {CF1 and CF2 split its poles and RF moves their zero. zf carries no DM signal, so they load the outputs only as capacitance} 1980 -460 0 0 0.2 0.2 {}
 T {Typed out by cells/gen/lpf_ota.tcl; edit that script, not this file} 0 -700 0 0 0.2 0.2 {}
