@@ -15,8 +15,8 @@ virep irep irep_bias 0
 xdut irep vc2 vcm vddio 0 lpf_vc2
 
 * OTA BIAS DIODES
-xib1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
-xib2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+xib1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0
+xib2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=20 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
 
 * THRESHOLD PROBE
 * An M2 unit at M2's bias stands for the mean of the composites' M2 units. The kit
