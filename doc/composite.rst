@@ -101,8 +101,8 @@ weak inversion.
      - 10 uA (IBIAS)
    * - OTA1 and OTA2 mirrors
      - same
-     - 2 and 3 in parallel
-     - 5 uA (IB1) and 7.5 uA (IB2)
+     - 1 each
+     - 2.5 uA (IB1) and 2.5 uA (IB2)
    * - IREP sink
      - same
      - 19 in series
@@ -171,9 +171,9 @@ The long pair and load hold the systematic offset within 2 mV.
    * - IBIAS
      - 10 uA reference, sunk
    * - IB1
-     - 5 uA sunk from OTA1
+     - 2.5 uA sunk from OTA1
    * - IB2
-     - 7.5 uA sunk from OTA2
+     - 2.5 uA sunk from OTA2
    * - IREP
      - 125 nA sunk from lpf_vc2
    * - VDD

@@ -57,7 +57,8 @@ First review
      - Costs margin, can block pm_ota
      - Input pair in weak inversion, n-wells tied to the pair's source, tail vds
        of at least 100 mV at ss_cold.
-     - ``ota_op`` at ss_cold prints the tail's vds and the pair's vgs and gm/Id.
+     - ``ota_op`` at every corner prints vds - vdsat of each tail, CMFB
+       tail and mirror output (project row tail_headroom).
    * - R6
      - Power-up at ss_cold: the output stage works before the input pair, both
        outputs rise to VDD, and a CMFB that acts only on the first stage can't
