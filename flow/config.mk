@@ -6,6 +6,10 @@ export VERILOG_FILES = $(LPF_ROOT)/rtl/lpf_ctrl.sv
 export SDC_FILE = $(LPF_ROOT)/flow/lpf_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# rtl/lpf_ctrl.sv gates its count's clock through the flow's OPENROAD_CLKGATE,
+# which this define maps to the kit's sky130_fd_sc_hd__dlclkp_1.
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
+
 # Area mapping keeps the transistor count down for the filter's testbenches,
 # which simulate this netlist. At 50 ns the clock leaves plenty of slack.
 export ABC_AREA = 1
@@ -18,8 +22,13 @@ export ABC_AREA = 1
 SMALL_ONLY = a o nand nor x inv ha fa maj3 mux df
 export DONT_USE_CELLS += $(foreach kind,$(SMALL_ONLY),$(foreach drive,2 4 6 8 12 16,sky130_fd_sc_hd__$(kind)*_$(drive)))
 
-# Twenty flops at 20 MHz need no more than a drive-2 clock buffer.
-export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
+# CLOCK TREE
+# Only the gated clock gets a tree, of drive-2 buffers. CLK's own driver
+# serves the five flops and the clock gate that run at 20 MHz for ever, since
+# a buffer there would draw its current whether READY is high or not. The tree
+# needs no dummy loads or latency-matching buffers at a 50 ns period.
+export CTS_ARGS = -buf_list sky130_fd_sc_hd__clkbuf_2 -clk_nets count_gate.GCK \
+	-dont_use_dummy_load -no_insertion_delay -delay_buffer_derate 0 -repair_clock_nets
 
 # TIMING CORNERS
 # The logic runs from VDDIO, 1.62 to 1.98 V over 0 to 70 C. At 1.60 V the

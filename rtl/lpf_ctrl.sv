@@ -32,47 +32,68 @@ module lpf_ctrl (
     // pulse shorter than a clock period is seen by one edge at most, so it
     // never reaches the switches.
     logic range_meta, range_sync, range_last, range_select;
+    logic change;
 
     always_ff @(posedge clk or negedge reset_sync) begin
         if (!reset_sync) begin
-            range_meta   <= 1'b0;
-            range_sync   <= 1'b0;
-            range_last   <= 1'b0;
-            range_select <= 1'b0;
+            range_meta <= 1'b0;
+            range_sync <= 1'b0;
+            range_last <= 1'b0;
         end else begin
             range_meta <= range_in;
             range_sync <= range_meta;
             range_last <= range_sync;
-            if (range_sync == range_last) begin
-                range_select <= range_last;
-            end
         end
     end
+
+    assign change = (range_sync == range_last) && (range_last != range_select);
 
     // The switches follow the last flop, so they move on the edge where READY falls.
     assign sel_hi = range_select;
     assign sel_lo = ~range_select;
 
+    // CLOCK GATE
+    // The select flop, the count and READY are clocked only while READY is
+    // low or a range change is due, so lpf_ctrl stops counting once READY is
+    // high. The flow maps the gate to the kit's latch-based clock gate. The
+    // latch is open while CLK is low, so the gated clock never glitches.
+    logic gate_open, gated_clk;
+
+    assign gate_open = ~ready | change;
+
+`ifdef SYNTHESIS
+    OPENROAD_CLKGATE count_gate (.CK(clk), .E(gate_open), .GCK(gated_clk));
+`else
+    logic gate_latch;
+
+    always_latch begin
+        if (!clk) gate_latch <= gate_open;
+    end
+
+    assign gated_clk = clk & gate_latch;
+`endif
+
     // SETTLING COUNT
-    // A range change during the count after reset keeps the longer of the two waits.
+    // A range change during the count after reset keeps the longer of the two
+    // waits. Once READY is high the count is left where it wrapped, and a
+    // range change loads the new wait alone.
     logic [WIDTH-1:0] count;
     logic [WIDTH-1:0] settle;
-    logic             change;
 
-    assign change = (range_sync == range_last) && (range_last != range_select);
     assign settle = range_last ? WIDTH'(HIGH_COUNT - 1) : WIDTH'(LOW_COUNT - 1);
 
-    always_ff @(posedge clk or negedge reset_sync) begin
+    always_ff @(posedge gated_clk or negedge reset_sync) begin
         if (!reset_sync) begin
-            count <= WIDTH'(RESET_COUNT - 1);
-            ready <= 1'b0;
+            range_select <= 1'b0;
+            count        <= WIDTH'(RESET_COUNT - 1);
+            ready        <= 1'b0;
         end else if (change) begin
-            count <= (count > settle) ? count : settle;
-            ready <= 1'b0;
-        end else if (count != 0) begin
-            count <= count - 1'b1;
+            range_select <= range_last;
+            count        <= (!ready && count > settle) ? count : settle;
+            ready        <= 1'b0;
         end else begin
-            ready <= 1'b1;
+            count <= count - 1'b1;
+            if (count == 0) ready <= 1'b1;
         end
     end
 
