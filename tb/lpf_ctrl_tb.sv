@@ -69,6 +69,7 @@ module lpf_ctrl_tb #(
     logic    overdue = 1'b0;
     longint  earliest, latest;  // clocks between which READY may rise
     longint  wait_start;
+    longint  last_count;
     realtime earliest_time;
     string   wait_cause;
 
@@ -161,10 +162,15 @@ module lpf_ctrl_tb #(
                 fail($sformatf("READY still low %s after %s", clocks_text(edges - wait_start), wait_cause));
                 overdue = 1'b1;
             end
+
+            // The count is clocked only while READY is low or a range change is due.
+            if (last_ready === 1'b1 && ready === 1'b1)
+                check(longint'(dut.count) == last_count, "the count moved while READY was high");
         end
 
         last_sel_hi = sel_hi;
         last_ready = ready;
+        last_count = longint'(dut.count);
     end
 
     // RESET MONITOR
@@ -262,6 +268,14 @@ module lpf_ctrl_tb #(
               $sformatf("SEL followed a RANGE pulse of %.2f clock periods", width));
     endtask
 
+    // READY held with CLK running, for more clocks than the count has states.
+    task automatic hold_ready(input int clocks);
+        repeat (clocks) begin
+            tick();
+            check(ready === 1'b1, "READY fell with CLK running and RANGE steady");
+        end
+    endtask
+
     task automatic power_up(input logic core_first, input logic level);
         range_in = level;
         #5000.0;
@@ -297,8 +311,9 @@ module lpf_ctrl_tb #(
         power_up(1'b1, 1'b0);
         settle("power-up with the core supply first");
 
+        hold_ready(2 ** $bits(dut.count) + 100);
         change(1'b1, 1.0);
-        settle("a change into the 400 kHz range just after an edge");
+        settle("a change into the 400 kHz range just after an edge, after a long hold");
         change(1'b0, period_ns - 1.0);
         settle("a change into the 100 kHz range just before an edge");
 
