@@ -20,7 +20,8 @@ rinp inp_source inp 200
 rinn inn_source inn 200
 
 * LPF
-* The two halves of lpf, wired as spice/lpf.spice wires them.
+* The two halves of lpf, wired as spice/lpf.spice wires them. A block added
+* to lpf must be added here too.
 vrange range_source 0 {rangelevel * vddio}
 .param rangelevel=0
 rrange range_source range 1k

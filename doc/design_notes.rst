@@ -544,3 +544,51 @@ Noise estimate
 - In ``noise``, the ratio r = R_T / R_S came out as exactly 2 at 100 kHz,
   because ngspice printed both resistances as whole numbers and Tcl divided
   them as integers. Fix: the division is made in floating point.
+
+Clock gate and supply at 20 MHz
+-------------------------------
+
+Unless an entry names a scratch deck, the figures in this section come from
+``signoff sim signoff/lpf.toml BENCH --corner tt`` (``flow``, ``logic``,
+``supply``, ``func`` and ``start``), with the extracted lpf_rmos, schematic
+OTAs, replica and bias, and the routed lpf_ctrl. The scratch decks ran
+lpf_ctrl alone on VDDIO, or copies of the ``supply`` deck, with lpf_ctrl's
+flops preset near the end of a count as ``supply`` presets them, outside the
+project.
+
+- ``supply`` stopped CLK after eight edges, in the middle of lpf_ctrl's count,
+  so it never saw the current of the count at 20 MHz, and lpf_ctrl clocked all
+  of its flops on every edge whether READY was high or not. Fix: a clock gate
+  holds the select flop, the count and READY while READY is high and no range
+  change is due, and ``supply`` now runs CLK at 20 MHz through two windows.
+  lpf_ctrl draws 6.61 uA from VDDIO while it counts and 1.05 uA with READY
+  high, and the whole filter 294.85 uA and 289.28 uA (100 kHz range).
+- The first gate was written as a latch and an AND. Yosys mapped it to
+  dlxtn_1 and nand2_1, and CTS treated the NAND's output as a clock root. It
+  cloned an inverter for each of the 13 gated flops and put three delay buffers,
+  a tree and a dummy load on the free-running clock: 1270 transistors with 13
+  clkbuf_2 (``make ctrl``). Fix: the gate is the flow's OPENROAD_CLKGATE, which
+  maps to dlclkp_1, and CTS builds a tree on the gated clock alone with no
+  dummy loads or latency buffers. The routed lpf_ctrl has 1190 transistors
+  (1189 before the gate), 34.82 ns of setup slack, 0.137 ns of hold slack and
+  no route violation.
+- With KLU, the new ``supply`` deck made 31 Newton iterations a time point
+  and needed 127 s for its first 150 ns (scratch copy of the deck). Without
+  KLU a copy made 3 a point, and with lpf_ctrl beside lpf_core but not wired
+  to it KLU made 4.5. Either SEL line alone, joined to the switches' gates, was
+  enough. We did not trace the cause further. Fix: ``supply`` uses the default
+  solver. ``func`` and ``start`` still use KLU.
+- In the scratch decks of lpf_ctrl alone a 0.25 ns or 0.5 ns step kept READY
+  low, and at 0.25 ns the trace showed a count flop taking its own new D on
+  the edge that launched it. Steps of 0.05, 1, 2 and 5 ns counted right. In ``supply`` with a 2 ns step READY fell on the falling
+  edge of the last gated clock pulse in the 400 kHz range. Cause, as we read
+  it: the kit's cell netlists give no diffusion areas, so a flop's inner nodes
+  carry almost no capacitance and a step longer than a gate delay lets a latch
+  race. Fix: a 1 ns step, and checks that leave ``supply.itot_ua`` unprinted
+  unless READY rises on the ninth edge, stays low through the first window and
+  high through the second. Over eight periods a window, lpf_ctrl alone drew
+  6.84 uA counting and 1.18 uA with READY high at a 0.05 ns step, against
+  6.61 uA and 1.04 uA at 1 ns, so the 1 ns figures may read up to 0.23 uA low.
+- ``supply`` took 1 min 38 s, ``func`` 2 min 2 s and ``start`` 7 min 59 s at
+  tt with the gated lpf_ctrl, each with another bench running beside it on the
+  shared machine. ``func`` printed 0.082 dB and ``start`` 15.97 us.
