@@ -78,9 +78,8 @@ rclk clk_source clk 100
 * WINDOWS
 * Whole periods from 10 ns before an edge: edges 1 to 4 while the count
 * runs, and edges 10 and 11 with READY high and CLK running, where every
-* period draws the same. The
-* operating point can fall back to a transient one without a word, so every
-* current comes from the transient.
+* period draws the same. The operating point can fall back to a transient
+* one without a word, so every current comes from the transient.
 * The kit's flops hold their state on nodes with almost no capacitance, and
 * with some time steps a flop flips on a clock edge. The 1 ns step kept every
 * flop right at tt, and the checks on READY below catch any flip. KLU is left
