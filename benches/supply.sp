@@ -32,24 +32,24 @@ xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * CONTROL
-* RST_N is high throughout and CLK runs at 20 MHz from 50 ns (edge k starts
-* rising at 50 ns + (k - 1) x 50 ns).
+* RST_N is high throughout and CLK runs at 20 MHz from 20 ns (edge k starts
+* rising at 20 ns + (k - 1) x 50 ns).
 vrst rst_source 0 {vddio}
 rrst rst_source rst_n 1k
-vclk clk_source 0 pulse(0 {vddio} 50n 2n 2n 23n 50n)
+vclk clk_source 0 pulse(0 {vddio} 20n 2n 2n 23n 50n)
 rclk clk_source clk 100
 
 * LPF_CTRL PRESET
 * The wait after reset takes 2000 clocks, which the filter can't simulate in
-* a bench's time, so every flop of lpf_ctrl starts as it stands nine clocks
+* a bench's time, so every flop of lpf_ctrl starts as it stands five clocks
 * before the end of that wait: reset released, the range synchronised and
-* selected, READY low and the count at 8. Edges 1 to 4 take the count from
-* 8 to 4 (two bits toggle per clock, as over the whole wait), edge 9 raises
-* READY, and the clock gate holds the count from edge 10 on. Each .ic sets
+* selected, READY low and the count at 4. Edges 1 and 2 take the count from
+* 4 to 2 (two bits toggle per clock, as over the whole wait), edge 5 raises
+* READY, and the clock gate holds the count from edge 6 on. Each .ic sets
 * the slave latch of one kit flop: dfrtp holds Q on a_1108_47# and its
 * inverse on a_1283_21#, dfstp holds Q on a_1032_413# and its inverse on
 * a_1182_261#. The instance names are those of the routed netlist, so they
-* must follow it, and a preset that misses moves READY off edge 9, which
+* must follow it, and a preset that misses moves READY off edge 5, which
 * the control section below refuses.
 .param rangehigh={rangelevel * vddio} rangelow={(1 - rangelevel) * vddio}
 .ic v(xctrl.xreset_meta__DFF_PN0_.a_1108_47#)={vddio} v(xctrl.xreset_meta__DFF_PN0_.a_1283_21#)=0
@@ -61,8 +61,8 @@ rclk clk_source clk 100
 .ic v(xctrl.xready__DFFE_PN0P_.a_1108_47#)=0 v(xctrl.xready__DFFE_PN0P_.a_1283_21#)={vddio}
 .ic v(xctrl.xcount_0___DFFE_PN1P_.a_1032_413#)=0 v(xctrl.xcount_0___DFFE_PN1P_.a_1182_261#)={vddio}
 .ic v(xctrl.xcount_1___DFFE_PN1P_.a_1032_413#)=0 v(xctrl.xcount_1___DFFE_PN1P_.a_1182_261#)={vddio}
-.ic v(xctrl.xcount_2___DFFE_PN1P_.a_1032_413#)=0 v(xctrl.xcount_2___DFFE_PN1P_.a_1182_261#)={vddio}
-.ic v(xctrl.xcount_3___DFFE_PN1P_.a_1032_413#)={vddio} v(xctrl.xcount_3___DFFE_PN1P_.a_1182_261#)=0
+.ic v(xctrl.xcount_2___DFFE_PN1P_.a_1032_413#)={vddio} v(xctrl.xcount_2___DFFE_PN1P_.a_1182_261#)=0
+.ic v(xctrl.xcount_3___DFFE_PN1P_.a_1032_413#)=0 v(xctrl.xcount_3___DFFE_PN1P_.a_1182_261#)={vddio}
 .ic v(xctrl.xcount_4___DFFE_PN0P_.a_1108_47#)=0 v(xctrl.xcount_4___DFFE_PN0P_.a_1283_21#)={vddio}
 .ic v(xctrl.xcount_5___DFFE_PN0P_.a_1108_47#)=0 v(xctrl.xcount_5___DFFE_PN0P_.a_1283_21#)={vddio}
 .ic v(xctrl.xcount_6___DFFE_PN1P_.a_1032_413#)=0 v(xctrl.xcount_6___DFFE_PN1P_.a_1182_261#)={vddio}
@@ -76,8 +76,8 @@ rclk clk_source clk 100
 .nodeset v(xcore.s2a)=0.45 v(xcore.s2b)=0.45 v(outp)=0.45 v(outn)=0.45
 
 * WINDOWS
-* Whole periods from 10 ns before an edge: edges 1 to 4 while the count
-* runs, and edges 10 and 11 with READY high and CLK running, where every
+* Whole periods from 10 ns before an edge: edges 1 and 2 while the count
+* runs, and edges 6 and 7 with READY high and CLK running, where every
 * period draws the same. The operating point can fall back to a transient
 * one without a word, so every current comes from the transient.
 * The kit's flops hold their state on nodes with almost no capacitance, and
@@ -89,23 +89,23 @@ rclk clk_source clk 100
 set num_threads=1
 
 * 100 KHZ RANGE
-tran 1n 600n
+tran 1n 370n
 let ready_at = 0
 meas tran ready_at when v(ready)=0.9 rise=1
-meas tran ready_count max v(ready) from=40n to=240n
-meas tran ready_held min v(ready) from=490n to=590n
-meas tran idd avg i(vdd) from=40n to=240n
-meas tran iddio avg i(vddio) from=40n to=240n
-meas tran ictrl avg i(vctrl) from=40n to=240n
+meas tran ready_count max v(ready) from=10n to=110n
+meas tran ready_held min v(ready) from=260n to=360n
+meas tran idd avg i(vdd) from=10n to=110n
+meas tran iddio avg i(vddio) from=10n to=110n
+meas tran ictrl avg i(vctrl) from=10n to=110n
 let itot_count_100k_ua = -(idd + iddio) * 1e6
 let ictrl_count_100k_ua = ictrl * 1e6
-meas tran idd avg i(vdd) from=490n to=590n
-meas tran iddio avg i(vddio) from=490n to=590n
-meas tran ictrl avg i(vctrl) from=490n to=590n
+meas tran idd avg i(vdd) from=260n to=360n
+meas tran iddio avg i(vddio) from=260n to=360n
+meas tran ictrl avg i(vctrl) from=260n to=360n
 let itot_ready_100k_ua = -(idd + iddio) * 1e6
 let ictrl_ready_100k_ua = ictrl * 1e6
 print ready_at itot_count_100k_ua itot_ready_100k_ua ictrl_count_100k_ua ictrl_ready_100k_ua
-let valid = (ready_at gt 450n) and (ready_at lt 475n) and (ready_count lt 0.9) and (ready_held gt 1.5)
+let valid = (ready_at gt 220n) and (ready_at lt 245n) and (ready_count lt 0.9) and (ready_held gt 1.5)
 let worst = itot_count_100k_ua
 if itot_ready_100k_ua gt worst
   let worst = itot_ready_100k_ua
@@ -116,26 +116,26 @@ set worst = "$&worst"
 * 400 KHZ RANGE
 alterparam rangelevel=1
 reset
-tran 1n 600n
+tran 1n 370n
 let ready_at = 0
 meas tran ready_at when v(ready)=0.9 rise=1
-meas tran ready_count max v(ready) from=40n to=240n
-meas tran ready_held min v(ready) from=490n to=590n
-meas tran idd avg i(vdd) from=40n to=240n
-meas tran iddio avg i(vddio) from=40n to=240n
-meas tran ictrl avg i(vctrl) from=40n to=240n
+meas tran ready_count max v(ready) from=10n to=110n
+meas tran ready_held min v(ready) from=260n to=360n
+meas tran idd avg i(vdd) from=10n to=110n
+meas tran iddio avg i(vddio) from=10n to=110n
+meas tran ictrl avg i(vctrl) from=10n to=110n
 let itot_count_400k_ua = -(idd + iddio) * 1e6
 let ictrl_count_400k_ua = ictrl * 1e6
-meas tran idd avg i(vdd) from=490n to=590n
-meas tran iddio avg i(vddio) from=490n to=590n
-meas tran ictrl avg i(vctrl) from=490n to=590n
+meas tran idd avg i(vdd) from=260n to=360n
+meas tran iddio avg i(vddio) from=260n to=360n
+meas tran ictrl avg i(vctrl) from=260n to=360n
 let itot_ready_400k_ua = -(idd + iddio) * 1e6
 let ictrl_ready_400k_ua = ictrl * 1e6
 print ready_at itot_count_400k_ua itot_ready_400k_ua ictrl_count_400k_ua ictrl_ready_400k_ua
-let valid = $valid and (ready_at gt 450n) and (ready_at lt 475n) and (ready_count lt 0.9) and (ready_held gt 1.5)
+let valid = $valid and (ready_at gt 220n) and (ready_at lt 245n) and (ready_count lt 0.9) and (ready_held gt 1.5)
 
 * WORST WINDOW AND RANGE
-* READY off edge 9, high during the count or low after it means that a
+* READY off edge 5, high during the count or low after it means that a
 * flop did not hold its preset or flipped, so itot_ua is left unprinted and
 * the row can't pass on such a run.
 if valid
@@ -148,7 +148,7 @@ if valid
   end
   print itot_ua
 else
-  echo "READY did not rise on edge 9 and hold in both ranges: a flop of lpf_ctrl missed its preset or flipped"
+  echo "READY did not rise on edge 5 and hold in both ranges: a flop of lpf_ctrl missed its preset or flipped"
 end
 .endc
 .end

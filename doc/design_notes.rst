@@ -561,8 +561,8 @@ project.
   of its flops on every edge whether READY was high or not. Fix: a clock gate
   holds the select flop, the count and READY while READY is high and no range
   change is due, and ``supply`` now runs CLK at 20 MHz through two windows.
-  lpf_ctrl draws 6.61 uA from VDDIO while it counts and 1.05 uA with READY
-  high, and the whole filter 294.85 uA and 289.28 uA (100 kHz range).
+  lpf_ctrl draws 6.62 uA from VDDIO while it counts and 1.05 uA with READY
+  high, and the whole filter 294.86 uA and 289.28 uA (100 kHz range).
 - The first gate was written as a latch and an AND. Yosys mapped it to
   dlxtn_1 and nand2_1, and CTS treated the NAND's output as a clock root. It
   cloned an inverter for each of the 13 gated flops and put three delay buffers,
@@ -585,10 +585,13 @@ project.
   it: the kit's cell netlists give no diffusion areas, so a flop's inner nodes
   carry almost no capacitance and a step longer than a gate delay lets a latch
   race. Fix: a 1 ns step, and checks that leave ``supply.itot_ua`` unprinted
-  unless READY rises on the ninth edge, stays low through the first window and
+  unless READY rises on the fifth edge, stays low through the first window and
   high through the second. Over eight periods a window, lpf_ctrl alone drew
   6.84 uA counting and 1.18 uA with READY high at a 0.05 ns step, against
   6.61 uA and 1.04 uA at 1 ns, so the 1 ns figures may read up to 0.23 uA low.
-- ``supply`` took 1 min 38 s, ``func`` 2 min 2 s and ``start`` 7 min 59 s at
-  tt with the gated lpf_ctrl, each with another bench running beside it on the
-  shared machine. ``func`` printed 0.082 dB and ``start`` 15.97 us.
+- ``supply`` took 1 min 38 s at tt with windows of four periods and
+  2 x 600 ns of transient. With windows of two periods and 2 x 370 ns it
+  takes 55 s alone and prints the same figures within 0.02 uA. ``func`` took
+  2 min 2 s and ``start`` 7 min 59 s at tt with the gated lpf_ctrl, each with
+  another bench running beside it on the shared machine. ``func`` printed
+  0.082 dB and ``start`` 15.97 us.
