@@ -55,8 +55,9 @@ module lpf_ctrl (
     // CLOCK GATE
     // The select flop, the count and READY are clocked only while READY is
     // low or a range change is due, so lpf_ctrl stops counting once READY is
-    // high. The flow maps the gate to the kit's latch-based clock gate. The
-    // latch is open while CLK is low, so the gated clock never glitches.
+    // high. The flow maps the gate to the kit's latch-based clock gate, and
+    // simulation runs the latch and AND below. The latch is open while CLK is
+    // low, so the gated clock never glitches.
     logic gate_open, gated_clk;
 
     assign gate_open = ~ready | change;
