@@ -594,4 +594,8 @@ project.
   takes 55 s alone and prints the same figures within 0.02 uA. ``func`` took
   2 min 2 s and ``start`` 7 min 59 s at tt with the gated lpf_ctrl, each with
   another bench running beside it on the shared machine. ``func`` printed
-  0.082 dB and ``start`` 15.97 us.
+  0.082 dB and ``start`` 15.97 us. Copies of their decks, run by hand in
+  pairs with the former routed lpf_ctrl (1189 transistors) and with the gated
+  one, took 193 s and 182 s for start's 1 ms core-first case, 67 s and 56 s
+  for its 10 us core-first case, and 39.3 s and 41.7 s for func's 100 kHz
+  transient, so the gate costs the testbenches no run time to speak of.
