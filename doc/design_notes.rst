@@ -500,8 +500,9 @@ sharing the cores, were:
   simulates.
 - ``offset`` needs an operating point in the 400 kHz range, which lpf_ctrl's
   flops can't hold, so it runs lpf_core with kit inverters on SEL_LO and
-  SEL_HI, as the VC1 searches do. ``supply`` takes the idle current of the
-  whole lpf, with lpf_ctrl latched and CLK stopped.
+  SEL_HI, as the VC1 searches do. ``supply`` took the idle current of the
+  whole lpf, with lpf_ctrl latched and CLK stopped, until it ran CLK at
+  20 MHz (section Clock gate and supply at 20 MHz).
 
 Layout
 ------
