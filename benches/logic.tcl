@@ -11,7 +11,7 @@ set model [file join $root model lpf_model.sv]
 
 # CLK period in ns and model time step in s for each run. The model costs
 # about a millisecond of CPU time per step, so the step is as coarse as each
-# run allows: 50 ns keeps the 400 kHz corner's frequency warping near 0.1 %,
+# run allows: 50 ns keeps the 400 kHz range's frequency warping near 0.1 %,
 # and at 1 MHz, where every wait is 20 times longer, 250 ns (about 3 %) is
 # ample for the settling checks.
 set runs {50 50e-9 1000 250e-9}
