@@ -123,6 +123,10 @@ system must hold RST_N low until both supplies are up, because READY counts
 from the release of RST_N. While RST_N is low the 100 kHz network is
 selected.
 
+Once READY is high, a clock gate (the kit's dlclkp_1) stops the count, the
+select flop and READY, and only the synchronisers stay clocked until RANGE
+changes. CLK may run on or stop.
+
 Performance
 -----------
 

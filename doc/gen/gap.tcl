@@ -34,7 +34,11 @@ foreach runDir [lrange $argv 1 end] {
                 error "the gap run at $corner printed no $name (see $cornerDir)"
             }
         }
-        lappend corners $corner
+        if {$corner eq "tt"} {
+            set corners [linsert $corners 0 $corner]
+        } else {
+            lappend corners $corner
+        }
         dict set figures $corner $values
     }
 }

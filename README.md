@@ -41,7 +41,7 @@ input offset, with r about 2.9).
 | lpf_integrator | SPICE | `lpf_int1` (10 pF per side) and `lpf_int2` (5 pF per side): OTA, MIM capacitors, phase-lead resistors, estimated wire loads of the OTA nodes |
 | lpf_core | SPICE | Two integrators, four composites, replica and bias |
 | lpf | SPICE top | lpf_core and lpf_ctrl as routed by the stock OpenROAD flow |
-| lpf_ctrl | SystemVerilog, `rtl/lpf_ctrl.sv` | RANGE synchroniser, range select and READY timer, through the flow by `flow/run.sh` |
+| lpf_ctrl | SystemVerilog, `rtl/lpf_ctrl.sv` | RANGE synchroniser, range select and READY timer, whose clock is gated off once READY is high, through the flow by `flow/run.sh` |
 | lpf_model | SystemVerilog reals, `model/lpf_model.sv` | The filter as its equations, with parameters from block runs at each corner |
 
 ## Pins
@@ -96,11 +96,14 @@ means that every failure is listed in `signoff/pending`.
 | `make` | Netlists the xschem leaves into `build/xschem`, draws lpf_rmos into `build/layout`, extracts it into `build/extracted`, and takes lpf_ctrl through the stock flow into `build/flow` and as kit cells into `build/logic/lpf_ctrl.spice` |
 | `make sim` | The main job: the `func` testbench at tt, printing the gain at f0/10, f0 and 4 f0 in both ranges |
 | `make test` | The tcltest suite, then `signoff run` on each configuration in `signoff/` |
-| `make crossings` | tune, stab, start (10 us ramps) and thd (100 kHz range) at the five crossings of `signoff/crossings/lpf_crossings.toml`, outside CI |
+| `make crossings` | tune, stab, loops, start (10 us ramps) and thd (100 kHz range) at the five crossings of `signoff/crossings/lpf_crossings.toml`, outside CI |
+| `make gap` | The filter's tuned VC1 against the DC balance of one lpf_rmos on an SC reference, at every corner and crossing, typed out into `doc/gap_rows.rst`, outside CI |
+| `make vcm` | A 20 mV step on VCM at the five corners of `signoff/lpf.toml`, printing each common mode's overshoot and settling, outside CI |
+| `make rows` | Types out `doc/datasheet_rows.rst` from the last `signoff run signoff/lpf.toml` |
 | `make fit` | The composite's unit-pair fit at tt, ss_cold and ff_hot |
 | `make sweeps` | The model's THD against VC1 and against amplitude at three corners, each checked at one point against the `thd` testbench, outside CI |
 | `make datasheet` | The `response` and `noise` testbenches at three corners and the datasheet's plots, outside CI |
-| `make op` | The replica's operating point at three corners and the OTA's at ss_cold |
+| `make op` | The replica's operating point at three corners and the OTAs' at ss_cold |
 
 `.ci/run` installs the Debian packages it uses, builds everything and runs
 `make test`, then prints `signoff/pending`.
@@ -114,3 +117,4 @@ means that every failure is listed in `signoff/pending`.
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix
 - `doc/layout.rst`: the lpf_rmos layout, its checks and its scaling figures
 - `doc/crossings.rst`: each block's shortest testbench at the crossings of the specification's ranges
+- `doc/tuning.rst`: the gap between the filter's tuned VC1 and an on-chip master's balance
