@@ -12,17 +12,17 @@ C {ipin.sym} 0 -520 0 0 {name=p5 lab=VCM}
 C {iopin.sym} 0 -500 0 0 {name=p6 lab=IB}
 C {iopin.sym} 0 -480 0 0 {name=p7 lab=VDD}
 C {iopin.sym} 0 -460 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MB L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MB L=2 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 -370 0 0 {name=l10 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 180 -400 0 0 {name=l11 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 220 -400 0 0 {name=l12 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=MT L=1 W=256 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=MT L=2 W=504 nf=63 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 -370 0 0 {name=l14 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 380 -400 0 0 {name=l15 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 420 -400 0 0 {name=l16 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=MCT L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=MCT L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -370 0 0 {name=l18 sig_type=std_logic lab=ctail}
 C {lab_pin.sym} 580 -400 0 0 {name=l19 sig_type=std_logic lab=IB}

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] sch.tcl]
 # res_high_po (about 1 kOhm per um).
 set sizes {
   lpf_ota1 {
-    bias {32 1 8} tail {256 1 64} ctail {4 1 1}
+    bias {64 2 8} tail {504 2 63} ctail {8 2 1}
     pair {600 2 60} load {36 6 4} sense 3000 sensecap {40 40} sensesep 9
     driver {75 1 15} pload {10 1 2}
     miller {21 21} null 7
