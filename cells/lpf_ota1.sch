@@ -27,7 +27,8 @@ C {lab_pin.sym} 620 -430 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -370 0 0 {name=l18 sig_type=std_logic lab=ctail}
 C {lab_pin.sym} 580 -400 0 0 {name=l19 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 620 -400 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {Tail 8:1 (OTA1) and 12:1 (OTA2) of a 2.5 uA IB, so the diode costs little. Wide, so it keeps its vds at ss_cold. The CMFB tail is a small fraction of IB} 140 -480 0 0 0.2 0.2 {}
+T {Tail 63:8 (OTA1) and 12:1 (OTA2) of a 2.5 uA IB, so the diode costs little. Wide, so it keeps its vds at ss_cold. The CMFB tail is a small fraction of IB} 140 -480 0 0 0.2 0.2 {}
+T {OTA1's mirror is 2 um long. Its output resistance sets the pair's CM gain, and the integrator capacitors close a positive loop through it onto x (55 against 60 degrees of first-stage CM margin at ss_cold with L = 1 um)} 140 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M1 L=2 W=600 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l21 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 -170 0 0 {name=l22 sig_type=std_logic lab=x1}

@@ -662,3 +662,22 @@ it to 20 mV.
   (MA[0] and the like). Fix: lpf_bias writes each unit as its own instance
   (MR0 to MR3, MA0, MB0), and ``ota_op`` reads lpf_vc2's arrayed mirrors
   through one unit of each at the same terminal voltages, as ``vc2_op`` does.
+- lpf_ota1's first-stage CM loop read 54.0 degrees at ss_cold and
+  51.7 degrees at ss_cold_passives_low in ``loops`` (100 kHz range,
+  VC1 = 0.9 V), and came within 0.53 of -1 near 700 kHz. Cause: the
+  integrator capacitors carry the output common mode onto the summing nodes,
+  and the pair turns it into a common-mode current at x through the tail
+  mirror's output resistance. With the load gates held, x and the outputs
+  then form a positive loop, which gives the opened loop its right-half-plane
+  pair. In a scratch copy of the loops deck at ss_cold, a 1 F capacitor from
+  each of OTA1's summing nodes to ground removed the phase rise (103 degrees
+  at 3.8 MHz), and one from the tail to VDD made it far worse. Fix: MB, MT and
+  MCT at L = 2 um with the same W/L, and MT at 63 fingers against MB's 8, so
+  the supply current holds at 271.5 uA. pm_cm1 is now 59.8 degrees at ss_cold
+  and 57.8 degrees at ss_cold_passives_low (closest approach 0.85), and
+  82.8 degrees or more at the other corners. The tail current is now flatter
+  over the corners (16.6, 19.5 and 21.0 uA at ss_cold, tt and ff_hot), so
+  lpf_ota1's GBW rose to 22.1 MHz at ss_cold and fell to 31.3 MHz at ff_hot,
+  and its A0 at ff_hot (400 kHz range) fell from 57.9 to 57.6 dB. Loads of
+  30 x 5 um gave 61.8 degrees but raised the drivers' current by 6 uA. The
+  least headroom is now 35.7 mV (lpf_ota1's MT at ss_cold).

@@ -38,7 +38,8 @@ port iopin VSS 0 -460
 pmos pfet_01v8_lvt MB 200 -400 {*}[size bias] {S VDD D IB G IB B VDD}
 pmos pfet_01v8_lvt MT 400 -400 {*}[size tail] {S VDD D tail G IB B VDD}
 pmos pfet_01v8_lvt MCT 600 -400 {*}[size ctail] {S VDD D ctail G IB B VDD}
-note 140 -480 "Tail 8:1 (OTA1) and 12:1 (OTA2) of a 2.5 uA IB, so the diode costs little. Wide, so it keeps its vds at ss_cold. The CMFB tail is a small fraction of IB"
+note 140 -480 "Tail 63:8 (OTA1) and 12:1 (OTA2) of a 2.5 uA IB, so the diode costs little. Wide, so it keeps its vds at ss_cold. The CMFB tail is a small fraction of IB"
+note 140 -460 "OTA1's mirror is 2 um long. Its output resistance sets the pair's CM gain, and the integrator capacitors close a positive loop through it onto x (55 against 60 degrees of first-stage CM margin at ss_cold with L = 1 um)"
 
 # input pair
 pmos pfet_01v8_lvt M1 400 -200 {*}[size pair] {S tail D x1 G INP B tail}
