@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] sch.tcl]
 # res_high_po (about 1 kOhm per um).
 set sizes {
   lpf_ota1 {
-    bias {32 1 8} tail {256 1 64} ctail {4 1 1}
+    bias {64 2 8} tail {504 2 63} ctail {8 2 1}
     pair {600 2 60} load {36 6 4} sense 3000 sensecap {40 40} sensesep 9
     driver {75 1 15} pload {10 1 2}
     miller {21 21} null 7
@@ -38,7 +38,8 @@ port iopin VSS 0 -460
 pmos pfet_01v8_lvt MB 200 -400 {*}[size bias] {S VDD D IB G IB B VDD}
 pmos pfet_01v8_lvt MT 400 -400 {*}[size tail] {S VDD D tail G IB B VDD}
 pmos pfet_01v8_lvt MCT 600 -400 {*}[size ctail] {S VDD D ctail G IB B VDD}
-note 140 -480 "Tail 8:1 (OTA1) and 12:1 (OTA2) of a 2.5 uA IB, so the diode costs little. Wide, so it keeps its vds at ss_cold. The CMFB tail is a small fraction of IB"
+note 140 -480 "Tail 63:8 (OTA1) and 12:1 (OTA2) of a 2.5 uA IB, so the diode costs little. Wide, so it keeps its vds at ss_cold. The CMFB tail is a small fraction of IB"
+note 140 -460 "OTA1's mirror is 2 um long. Its output resistance sets the pair's CM gain, and the integrator capacitors close a positive loop through it onto x (55 against 60 degrees of first-stage CM margin at ss_cold with L = 1 um)"
 
 # input pair
 pmos pfet_01v8_lvt M1 400 -200 {*}[size pair] {S tail D x1 G INP B tail}
