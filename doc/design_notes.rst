@@ -567,9 +567,9 @@ schematic OTAs, replica and bias.
   capacitor from each of OTA1's outputs to ground removed the phase rise
   (44 dB, crossing at 4.8 MHz, 69 degrees), while one from the tail to VDD or
   from n3 to ground did not. So the right-half-plane pair comes with the
-  output stage, as seen from x with the load gates held. The cause is not
-  traced further, and the row stands in ``signoff/pending`` while the OTAs
-  are resized.
+  output stage, as seen from x with the load gates held. The cause was
+  traced later to the input pair's common-mode path, and lpf_ota1's longer
+  tail mirror fixed it (section OTA headroom and current).
 - The same right-half-plane poles bring the return ratio to its unity
   crossing a whole turn above its phase at the lowest frequency, so the first
   reading at tt was 431.9 degrees for a true 71.9. Fix: ``loop_margin`` takes
