@@ -39,7 +39,8 @@ Pins
      - Output, common mode 0.45 V, drives 2 pF per side
    * - VCM
      - analog
-     - 0.45 V common-mode reference, sinks the replica current (25 nA)
+     - 0.45 V common-mode reference. The pin carries 255 nA out of the
+       filter to 300 nA into it (see below)
    * - VC1
      - 0.9 to 1.7 V
      - Tuning of f0, gates only
@@ -92,6 +93,31 @@ Operating conditions
 
 The gain includes an error of Rs / Rin, 0.09 % in the 100 kHz range and
 0.36 % in the 400 kHz range at 200 Ohm.
+
+The replica sends about 250 nA out of the VCM pin at every corner, and the
+composites' M2 branches draw current into it when the outputs sit below VCM,
+most at ss_cold in the 400 kHz range. The ``loops`` testbench prints the pin
+current from the operating point of lpf_core at both ranges and three values
+of VC1 (extracted lpf_rmos, other cells schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VCM pin current, into the pin (nA)
+   * - tt
+     - -188 to -9
+   * - ss_cold
+     - -131 to +217
+   * - ff_hot
+     - -255 to -247
+   * - ss_cold_passives_low
+     - -110 to +300
+   * - ff_hot_passives_high
+     - -253 to -247
+
+The source that drives VCM must hold 0.45 V while it sinks or sources these
+currents. The testbenches drive it through 500 Ohm.
 
 Control
 -------

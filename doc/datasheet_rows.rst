@@ -1,8 +1,10 @@
-.. Typed out by doc/gen/rows.tcl from /tmp/clean3/build/signoff/lpf/spec/values.csv. Do not edit.
+.. Typed out by doc/gen/rows.tcl (make rows) from the last ``signoff run
+   signoff/lpf.toml``, which ended PASS, at
+   the corners tt, ss_cold, ff_hot, ss_cold_passives_low, ff_hot_passives_high. Do not edit.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 9 9 9 7 10 16
+   :widths: 16 14 8 8 8 6 8 10 22
 
    * - Row
      - Limit
@@ -10,126 +12,142 @@
      - Typical
      - Max
      - Unit
-     - Bench
+     - Result
+     - Testbench
      - From
    * - function_tt
      - at most 0.5
-     - 0.0819
-     - 0.0819
-     - 0.0819
+     - 0.08881
+     - 0.08881
+     - 0.08881
      - dB
+     - pass
      - func
-     - transistors
+     - transistors, lpf_rmos extracted, other cells schematic
    * - function
      - at most 0.5
-     - 0.0819
-     - 0.0819
-     - 0.125
+     - 0.078
+     - 0.08881
+     - 0.1164
      - dB
+     - pass
      - func
-     - transistors
+     - transistors, lpf_rmos extracted, other cells schematic
    * - tune_100k
      - at most 2
-     - 0.005942
-     - 0.02534
-     - 0.02534
+     - 0.004482
+     - 0.02106
+     - 0.02106
      - %
+     - pass
      - tune
-     - transistors
+     - transistors, lpf_rmos extracted, other cells schematic
    * - tune_400k
      - at most 2
-     - 0.001345
-     - 0.009936
-     - 0.09707
+     - 0.006733
+     - 0.009528
+     - 0.01338
      - %
+     - pass
      - tune
-     - transistors
+     - transistors, lpf_rmos extracted, other cells schematic
    * - thd_100k
      - at most -45
-     - -75.68
-     - -64.03
-     - -59.56
+     - -75.59
+     - -64.02
+     - -59.62
      - dB
+     - pass
      - thd
-     - transistors
+     - transistors, lpf_rmos extracted, other cells schematic
    * - thd_100k_stretch
      - at most -55 (stretch)
-     - -75.68
-     - -64.03
-     - -59.56
+     - -75.59
+     - -64.02
+     - -59.62
      - dB
+     - not judged
      - thd
-     - transistors
+     - transistors, lpf_rmos extracted, other cells schematic
    * - thd_400k_stretch
      - at most -55 (stretch)
-     - -72.21
-     - -62.03
-     - -60.28
+     - -71.82
+     - -61.87
+     - -60.2
      - dB
+     - not judged
      - thd
-     - transistors
+     - transistors, lpf_rmos extracted, other cells schematic
    * - hd2_mismatch
      - at most -50
-     - -112.4
-     - -74.65
-     - -74.65
+     - -136.7
+     - -76.45
+     - -76.45
      - dBc
+     - pass
      - hd2
-     - transistors
+     - transistors, lpf_rmos extracted, other cells schematic
    * - offset_100k
      - at most 6
-     - 2.671
-     - 2.671
-     - 2.671
+     - 2.857
+     - 2.857
+     - 2.857
      - mV
+     - pass
      - offset
-     - transistors
+     - transistors, lpf_rmos extracted, other cells schematic
    * - offset_400k
      - at most 6
-     - 2.666
-     - 2.666
-     - 2.666
+     - 2.858
+     - 2.858
+     - 2.858
      - mV
+     - pass
      - offset
-     - transistors
+     - transistors, lpf_rmos extracted, other cells schematic
    * - pm_ota
      - at least 55
-     - 58.07
-     - 64.86
-     - 83.43
+     - 60.51
+     - 64.83
+     - 83.52
      - deg
+     - pass
      - stab
-     - transistors
+     - transistors, lpf_rmos extracted, other cells schematic
    * - pm_cmfb
      - at least 55
-     - 76.92
-     - 79.8
-     - 117.9
+     - 67.5
+     - 77.33
+     - 101.7
      - deg
+     - pass
      - stab
-     - transistors
+     - transistors, lpf_rmos extracted, other cells schematic
    * - startup
      - at most 100
      - 0
-     - 15.89
-     - 22.39
+     - 16.39
+     - 17.53
      - us
+     - pass
      - start
-     - transistors
+     - transistors, lpf_rmos extracted, other cells schematic
    * - supply_current
      - at most 300
-     - 288.1
-     - 288.2
-     - 288.2
+     - 278.2
+     - 278.2
+     - 278.2
      - uA
+     - pass
      - supply
-     - transistors
+     - transistors, lpf_rmos extracted, other cells schematic
    * - model_f3db
      - at most 3
-     - 0.7885
-     - 0.7885
-     - 1.506
+     - 0.8702
+     - 0.9055
+     - 1.718
      - %
+     - pass
      - model
      - model and transistors
    * - logic_bench
@@ -138,6 +156,7 @@
      - 0
      - 0
      - 
+     - pass
      - logic
      - RTL and model
    * - logic_reset
@@ -146,29 +165,60 @@
      - 0
      - 0
      - 
+     - pass
      - logic
      - RTL
    * - flow_setup
      - at least 0
-     - 34.97
-     - 34.97
-     - 34.97
+     - 34.82
+     - 34.82
+     - 34.82
      - ns
+     - pass
      - flow
-     - routed netlist
+     - routed lpf_ctrl
    * - flow_hold
      - at least 0
-     - 0.158
-     - 0.158
-     - 0.158
+     - 0.1372
+     - 0.1372
+     - 0.1372
      - ns
+     - pass
      - flow
-     - routed netlist
+     - routed lpf_ctrl
    * - flow_route
      - at most 0
      - 0
      - 0
      - 0
      - 
+     - pass
      - flow
-     - routed netlist
+     - routed lpf_ctrl
+   * - pm_cm1
+     - at least 55
+     - 57.76
+     - 82.84
+     - 84.32
+     - deg
+     - pass
+     - loops
+     - transistors, lpf_rmos extracted, other cells schematic
+   * - pm_vc2
+     - at least 55
+     - 78.76
+     - 78.89
+     - 79.11
+     - deg
+     - pass
+     - loops
+     - transistors, lpf_rmos extracted, other cells schematic
+   * - tail_headroom
+     - at least 20
+     - 35.74
+     - 249.1
+     - 265.3
+     - mV
+     - pass
+     - ota_op
+     - transistors, lpf_rmos extracted, other cells schematic

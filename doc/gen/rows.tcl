@@ -20,21 +20,23 @@ set provenance {
     flow_route  "routed lpf_ctrl"
 }
 set netlists {
-    layout    "transistors, lpf_rmos extracted"
+    layout    "transistors, extracted"
     schematic "transistors, schematic"
 }
 
 # CONFIGURATION
 # The configuration and every file it includes, read a line at a time. Only
-# the name of each corner and the keys of each [[spec]] table are kept.
+# the name of each corner, the cells simulated from an extracted netlist and
+# the keys of each [[spec]] table are kept.
 proc readConfig {path} {
-    global root rows corners
+    global root rows corners extracted
     if {![file readable $path]} {
         error "can't read $path"
     }
     set in [open $path]
     set table {}
     set current {}
+    set cell {}
     while {[gets $in line] >= 0} {
         set line [string trim $line]
         if {[string match {\[*} $line]} {
@@ -53,6 +55,10 @@ proc readConfig {path} {
             readConfig [file join $root $value]
         } elseif {$table eq {[[corner]]} && $key eq "name"} {
             lappend corners $value
+        } elseif {$table eq {[[cell]]} && $key eq "name"} {
+            set cell $value
+        } elseif {$table eq {[[cell]]} && $key eq "extracted" && $cell ne ""} {
+            lappend extracted $cell
         } elseif {$table eq {[[spec]]} && $key in {name figure min max unit stretch}} {
             dict set current $key $value
         }
@@ -64,7 +70,11 @@ proc readConfig {path} {
 }
 set rows {}
 set corners {}
+set extracted {}
 readConfig $configPath
+if {[llength $extracted]} {
+    dict set netlists schematic "transistors, [join $extracted {, }] extracted, other cells schematic"
+}
 if {![llength $rows]} {
     error "$configPath holds no rows"
 }

@@ -52,7 +52,7 @@ input offset, with r about 2.9).
 | VDDIO | 1.62 to 1.98 V | Tuning gates, replica, range switches, lpf_ctrl |
 | INP, INN | analog | Input, common mode 0.45 V, up to 0.8 Vpp differential |
 | OUTP, OUTN | analog | Output, common mode 0.45 V, drives 2 pF per side |
-| VCM | analog | 0.45 V common-mode reference, sinks the replica current (25 nA) |
+| VCM | analog | 0.45 V common-mode reference; the replica sends about 250 nA out of the pin and the composites draw up to 430 nA in, so the pin current runs from 255 nA out to 300 nA in |
 | VC1 | 0.9 to 1.7 V | Tuning of f0, gates only |
 | IBIAS | analog | 10 uA reference current, sunk by the bias block |
 | RANGE | VDDIO logic | 0 selects 100 kHz, 1 selects 400 kHz |
