@@ -157,10 +157,16 @@ Performance
 -----------
 
 Every row below comes from one ``signoff run signoff/lpf.toml`` made by
-``.ci/run`` on a clean clone (its ``spec/values.csv``). Rows marked
+``.ci/run`` on a clean clone, typed out by ``make rows``. The last three rows
+are the project's own: the first-stage common-mode loop of each OTA and the
+VC2 buffer's loop (``loops``), and the least vds - vdsat of every tail and
+mirror output (``ota_op``). Rows marked
 transistors simulate the extracted lpf_rmos (its parallel units merged) with
 the schematics of lpf_ota1, lpf_ota2, lpf_vc2 and lpf_bias, and ``func``,
 ``start`` and ``supply`` add lpf_ctrl as routed by the stock OpenROAD flow.
+``supply`` runs CLK at 20 MHz and gives the worse of two windows, while
+lpf_ctrl counts after reset (278.2 uA at tt, of which lpf_ctrl draws 6.6 uA)
+and once READY is high (272.5 uA, lpf_ctrl 1.1 uA).
 Min and max run over the locked corners tt, ss_cold and ff_hot and the
 project's two passives crossings, and typical is the worst figure at tt.
 Mismatch rows use 30 fixed-seed samples at tt. The model row compares the
@@ -257,11 +263,13 @@ share. The SNR is taken against 0.8 Vpp differential.
 Known limits
 ------------
 
-- The loaded GBW of both OTAs stays below the architecture's 40 MHz budget (18.5 MHz for
-  lpf_ota1 at ss_cold), and lpf_ota1's loaded gain is 57.9 dB against a 60 dB
-  aim at ff_hot. Every function row is met with them.
-- The ``start`` bench took 3 min 9 s to 11 min 18 s a corner in two clean
-  runs, with lpf_ctrl in its seven transients, over the 2 minutes a bench may
-  take. The whole sign-off run took 9 min 31 s and 15 min 14 s on 8 cores,
-  within its 20 minutes.
+- The loaded GBW of both OTAs stays below the architecture's 40 MHz budget
+  (22.1 MHz for lpf_ota1 at ss_cold), and lpf_ota1's loaded gain is 57.6 dB
+  against a 60 dB budget at ff_hot. Every function row is met with them.
+- The ``start`` testbench took about 5 to 9 minutes a corner in the clean run
+  above, with lpf_ctrl in its seven transients, over the 2 minutes a
+  testbench may take. The whole ``.ci/run`` took 15 min 22 s on 8 cores.
 - Both are listed in ``signoff/pending``.
+- The noise figures and the curves above come from ``make datasheet`` and
+  ``make sweeps`` before the OTAs were resized for current and headroom, and
+  were not run again.

@@ -52,7 +52,7 @@ input offset, with r about 2.9).
 | VDDIO | 1.62 to 1.98 V | Tuning gates, replica, range switches, lpf_ctrl |
 | INP, INN | analog | Input, common mode 0.45 V, up to 0.8 Vpp differential |
 | OUTP, OUTN | analog | Output, common mode 0.45 V, drives 2 pF per side |
-| VCM | analog | 0.45 V common-mode reference; the replica sends about 250 nA out of the pin and the composites draw up to 430 nA in, so the pin current runs from 255 nA out to 300 nA in |
+| VCM | analog | 0.45 V common-mode reference; the replica sends about 250 nA out of the pin and the composites draw current in, so the pin current runs from 255 nA out to 300 nA in (`loops` testbench) |
 | VC1 | 0.9 to 1.7 V | Tuning of f0, gates only |
 | IBIAS | analog | 10 uA reference current, sunk by the bias block |
 | RANGE | VDDIO logic | 0 selects 100 kHz, 1 selects 400 kHz |
@@ -66,20 +66,24 @@ through 500 Ohm, so the gain includes an error of Rs / Rin (0.09 % in the
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, gives every row of the specification with
-its least, typical and greatest figure from the last whole `signoff run` of
-`.ci/run`, and says for each whether it comes from the transistors (extracted
-lpf_rmos with schematic OTAs, replica and bias), the model, the RTL or the
-routed lpf_ctrl. In that run `signoff/lpf.toml` ended SIGNOFF PASS, with
-every row of the specification met, and `signoff/lpf_rmos.toml` ended
-SIGNOFF OPEN on its scaling row, which signoff can't run. `signoff/pending`
-also lists the OTA bandwidth and gain budgets of the architecture and the run time of the
-`start` testbench (3 min 9 s to 11 min 18 s a corner in two clean runs, against 2 minutes). The whole
-`signoff run signoff/lpf.toml` took 9 min 31 s and 15 min 14 s on 8 cores in those runs, against 20 minutes.
+The datasheet, `doc/datasheet.rst`, gives every row of the specification and
+every row of the project's own (pm_cm1, pm_vc2 and tail_headroom) with its
+least, typical and greatest figure from the last whole `signoff run` of
+`.ci/run` on a clean clone, and says for each whether it comes from the
+transistors (extracted lpf_rmos with schematic OTAs, replica and bias), the
+model, the RTL or the routed lpf_ctrl. In that run `signoff/lpf.toml` ended
+SIGNOFF PASS, with all 21 rows met and its three planted faults caught, and
+`signoff/lpf_rmos.toml` ended SIGNOFF PASS, with its scaling row met (0.126 %,
+0.149 % and 0.103 % at tt, ss_cold and ff_hot against 2 %, extracted), DRC and
+LVS clean and its planted layout fault caught. The supply row reads 278.2 uA
+at tt with CLK at 20 MHz while lpf_ctrl counts, and 272.5 uA once READY is
+high (`signoff sim signoff/lpf.toml supply --corner tt`).
 
-`signoff run signoff/lpf_rmos.toml` passes DRC, LVS and extraction of the drawn
-lpf_rmos, its scaling row (0.126 %, 0.149 % and 0.103 % at tt, ss_cold and
-ff_hot against 2 %, extracted) and catches its planted layout fault.
+`signoff/pending` lists the OTA bandwidth and gain budgets of the
+architecture and the run time of the `start` testbench (about 5 to 9 minutes a
+corner in that run, against 2 minutes). `.ci/run` took 15 min 22 s on 8 cores
+(66 CPU minutes), of which `signoff run signoff/lpf.toml` took 11 min 42 s for
+the rows and 1 min 50 s for the faults.
 
 ## Tools and commands
 
