@@ -252,7 +252,7 @@ was eased.
        VC1, and a 20 mV step on VCM that prints each common mode's overshoot
        and settling.
      - ``loops`` (project rows pm_cm1 and pm_vc2, at least 55 degrees at
-       every corner) and the VCM step testbench
+       every corner) and ``vcm_step`` (``make vcm``)
    * - L2
      - Tails out of saturation at ss_cold. The CMFB tail had 62 mV of vds
        against 67 mV of vdsat in lpf_ota1 and 49 against 77 mV in lpf_ota2,
@@ -278,7 +278,8 @@ was eased.
      - Wrong figure on a pin that the system must drive
      - The VCM pin current is printed at every corner and the documents
        give it.
-     - The VCM step testbench at every corner
+     - ``loops`` prints the pin current at every corner in CI, and
+       ``vcm_step`` before its step
 
 Review of the on-chip tuning loop
 ---------------------------------
