@@ -36,17 +36,7 @@ destroy
 }]
     }
     set tuned [::lpf::bench::tune $dir $range -name gap_$range -title "Tuned VC1 for the gap, $range range" -after $after]
-    set f3 {}
-    foreach sweep $sweeps {
-        set freqs {}
-        set gains {}
-        foreach row [::lpf::spice::table $sweep] {
-            lappend freqs [lindex $row 0]
-            lappend gains [lindex $row 1]
-        }
-        lappend f3 [::lpf::measure::f3db $freqs $gains]
-    }
-    lassign $f3 f3Low f3High
+    lassign [lmap sweep $sweeps {::lpf::bench::sweep_f3db $sweep}] f3Low f3High
     set slope [expr {($f3High - $f3Low) / (2.0 * $slopeStep * 1e3) / [dict get $tuned f3db] * 100.0}]
     if {$slope <= 0} {
         error "the -3 dB frequency of the $range range does not rise with VC1 (slope $slope %/mV)"

@@ -2,18 +2,11 @@ lappend auto_path [file join [file dirname [file normalize [info script]]] .. li
 package require lpf::bench
 package require lpf::probe
 
-proc slurp {path} {
-    set in [open $path]
-    set text [read $in]
-    close $in
-    return $text
-}
-
 set dir $::env(SIGNOFF_DIR)
 set root $::lpf::bench::root
 set header [::lpf::spice::header]
-set netlist [slurp $::env(SIGNOFF_NETLIST)]
-set spice [slurp [file join $root spice lpf_core.spice]]\n[slurp [file join $root spice lpf_integrator.spice]]
+set netlist [::lpf::spice::slurp $::env(SIGNOFF_NETLIST)]
+set spice [::lpf::spice::slurp [file join $root spice lpf_core.spice]]\n[::lpf::spice::slurp [file join $root spice lpf_integrator.spice]]
 
 # PROBED COPIES
 # Each loop is broken at a gate inside a copy of its leaf, and lpf_core and
@@ -97,7 +90,7 @@ set distances {}
 foreach range $ranges {
     foreach level $levels {
         set tag ${range}_[expr {round($level * 1000)}]
-        set printed [::lpf::spice::values [slurp [file join $dir vcm_pin_$tag.txt]]]
+        set printed [::lpf::spice::values [::lpf::spice::slurp [file join $dir vcm_pin_$tag.txt]]]
         if {![dict exists $printed vcm_pin_na]} {
             error "loops printed no VCM pin current for the $range range at VC1 = $level V"
         }

@@ -1,13 +1,6 @@
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib tcl]
 package require lpf::bench
 
-proc slurp {path} {
-    set in [open $path]
-    set text [read $in]
-    close $in
-    return $text
-}
-
 set dir $::env(SIGNOFF_DIR)
 set ranges {100k 400k}
 set vc1 1.1
@@ -77,7 +70,7 @@ append deck ".endc\n.end\n"
 puts [format "Tolerance %.3g mV, 1 %% of the %.3g mV step, edge %.3g ns, times from the start of the edge" \
           [expr {$tolerance * 1e3}] [expr {$step * 1e3}] [expr {$edge * 1e9}]]
 foreach range $ranges {
-    set finals [::lpf::spice::values [slurp [file join $dir final_$range.txt]]]
+    set finals [::lpf::spice::values [::lpf::spice::slurp [file join $dir final_$range.txt]]]
     set count [expr {[llength $signals] / 2}]
     set indexes {0}
     for {set k 1} {$k <= $count + 1} {incr k} {

@@ -268,15 +268,20 @@ destroy
     if {![dict exists $values vc1_tuned]} {
         error "$name printed no tuned VC1"
     }
+    set f3 [sweep_f3db $sweep]
+    return [dict create vc1 [dict get $values vc1_tuned] f3db $f3 \
+                error_pct [expr {abs($f3 - $f0) / $f0 * 100.0}]]
+}
+
+# The -3 dB frequency of a wrdata table of frequency and gain in dB
+proc ::lpf::bench::sweep_f3db {path} {
     set freqs {}
     set gains {}
-    foreach row [::lpf::spice::table $sweep] {
+    foreach row [::lpf::spice::table $path] {
         lappend freqs [lindex $row 0]
         lappend gains [lindex $row 1]
     }
-    set f3 [::lpf::measure::f3db $freqs $gains]
-    return [dict create vc1 [dict get $values vc1_tuned] f3db $f3 \
-                error_pct [expr {abs($f3 - $f0) / $f0 * 100.0}]]
+    return [::lpf::measure::f3db $freqs $gains]
 }
 
 # Columns of a wrdata table from the last sample at or before START, so that a

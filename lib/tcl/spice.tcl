@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide lpf::spice 1.0
 
 namespace eval ::lpf::spice {
-    namespace export run header table values figure
+    namespace export run header slurp table values figure
     variable errorPattern {(?n)^\s*(Error|ERROR|Fatal|FATAL)\M|error:|simulation\(s\) aborted|Timestep too small|no such command|Unable to open|Undefined parameter|Too (few|many) parameters|could not find a valid modelname|measure .* failed}
 }
 
@@ -35,6 +35,14 @@ proc ::lpf::spice::run {dir name deck} {
     if {$failed} {
         error "ngspice run $name exited with an error: $message (see $log)"
     }
+    return $text
+}
+
+# The whole text of a file
+proc ::lpf::spice::slurp {path} {
+    set in [open $path]
+    set text [read $in]
+    close $in
     return $text
 }
 
