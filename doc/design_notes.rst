@@ -589,6 +589,9 @@ schematic OTAs, replica and bias.
   rings at about 600 kHz, overshoots its 20.2 mV move by 37.6 % and settles
   to 0.2 mV in 16.2 us (59.4 % and 12.3 us at ss_cold_passives_low), against
   no overshoot and 5.4 us at tt. It decays, so the closed loop is stable.
+  After lpf_ota1's tail mirror was lengthened (section OTA headroom and
+  current), ``make vcm`` read 15.9 % and 5.7 us at ss_cold and 27.6 % and
+  6.3 us at ss_cold_passives_low.
 
 VCM pin
 -------
