@@ -50,31 +50,9 @@ foreach range $ranges {
         # ngspice's notes on stderr can split a line of the log.
         append deck "op\nlet vcm_pin_na = -i(vcm) * 1e9\nprint vcm_pin_na > [file join $dir vcm_pin_$tag.txt]\ndestroy\n"
 
-        # The voltage injection holds NET one volt above NET_loop, so the
-        # return side is v(NET_loop) + 1.
         foreach {loop path net} $loops {
-            set source v.$path.vloop_$net
-            set current i.$path.iloop_$net
-            set gate v($path.${net}_loop)
-            append deck [string map [list @V@ $source @I@ $current @GATE@ $gate \
-                @AC@ "ac dec $perDecade $start $stop" @FILE@ [file join $dir loop_${loop}_$tag.txt]] {
-alter @V@ acmag = 1
-@AC@
-alter @V@ acmag = 0
-let tv = -(@GATE@ + 1) / @GATE@
-set vplot = $curplot
-alter @I@ acmag = 1
-@AC@
-alter @I@ acmag = 0
-let ti = -i(@V@) / (i(@V@) + 1)
-let tvr = real({$vplot}.tv)
-let tvi = imag({$vplot}.tv)
-let tir = real(ti)
-let tii = imag(ti)
-wrdata @FILE@ tvr tvi tir tii
-destroy
-destroy $vplot
-}]
+            append deck [::lpf::bench::injection $path $net "ac dec $perDecade $start $stop" \
+                             [file join $dir loop_${loop}_$tag.txt]]
         }
     }
 }
@@ -98,18 +76,7 @@ foreach range $ranges {
         puts [format "VCM pin, %s range, VC1 %.1f V: %.1f nA into the pin" $range $level $current]
         lappend currents $current
         foreach {loop path net} $loops {
-            set freqs {}
-            set columns {{} {} {} {}}
-            foreach row [::lpf::spice::table [file join $dir loop_${loop}_$tag.txt]] {
-                if {[llength $row] != 5} {
-                    error "loop_${loop}_$tag.txt: expected 5 columns, got '$row'"
-                }
-                lappend freqs [lindex $row 0]
-                for {set k 0} {$k < 4} {incr k} {
-                    lset columns $k [list {*}[lindex $columns $k] [lindex $row [expr {$k + 1}]]]
-                }
-            }
-            lassign [::lpf::measure::tian {*}$columns] re im
+            lassign [::lpf::bench::loop_gain [file join $dir loop_${loop}_$tag.txt]] freqs re im
             set dc [::lpf::measure::loop_dc_db $re $im]
             lassign [::lpf::measure::loop_margin $freqs $re $im $maxStep] margin crossing
             lassign [::lpf::measure::vector_margin $freqs $re $im] distance nearest

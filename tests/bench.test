@@ -79,4 +79,25 @@ test values-1 {values are read from name = number lines only} -body {
     ::lpf::spice::values "vc1_tuned = 1.05\nnoise line\nx = abc\nGain = -3.5\n"
 } -result {vc1_tuned 1.05 gain -3.5}
 
+# LOOP GAIN
+
+test loop-1 {Tv and Ti combine as (Tv Ti - 1) / (Tv + Ti + 2)} -body {
+    lassign [::lpf::bench::loop_gain [file join $cases loop_tian.txt]] freqs re im
+    list $freqs [lmap value $re {format %.4f $value}] [lmap value $im {format %.4f $value}]
+} -result {{1.0e+01 1.0e+02} {2.3333 -0.5000} {0.0000 0.5000}}
+
+test loop-2 {a record without Ti's imaginary part fails} -body {
+    ::lpf::bench::loop_gain [file join $cases loop_four_columns.txt]
+} -returnCodes error -match glob -result {*expected 5 columns*}
+
+test loop-3 {a missing record fails} -body {
+    ::lpf::bench::loop_gain [file join $cases none.txt]
+} -returnCodes error -match glob -result {*no such file*}
+
+test injection-1 {the voltage injection runs first and the current injection second, at the named break} -body {
+    set lines [split [::lpf::bench::injection xdut.xota vcs "ac dec 10 1 1g" out.txt] \n]
+    list [lsearch -inline -all -glob $lines "alter *"] [lsearch -inline -glob $lines "let tv *"] \
+        [lsearch -inline -glob $lines "wrdata *"]
+} -result {{{alter v.xdut.xota.vloop_vcs acmag = 1} {alter v.xdut.xota.vloop_vcs acmag = 0} {alter i.xdut.xota.iloop_vcs acmag = 1} {alter i.xdut.xota.iloop_vcs acmag = 0}} {let tv = -(v(xdut.xota.vcs_loop) + 1) / v(xdut.xota.vcs_loop)} {wrdata out.txt tvr tvi tir tii}}
+
 cleanupTests

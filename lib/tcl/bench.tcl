@@ -306,3 +306,48 @@ proc ::lpf::bench::columns {path start indexes} {
     }
     return $columns
 }
+
+# TIAN'S INJECTIONS
+# Control lines that run the voltage and then the current injection at the
+# break NET of instance PATH, as ::lpf::probe::gate_break makes it, with the
+# analysis SWEEP, and write frequency, Tv and Ti (re and im of each) to FILE.
+# The voltage source holds NET one volt above NET_loop, so the return side is
+# v(NET_loop) + 1.
+proc ::lpf::bench::injection {path net sweep file} {
+    return [string map [list @V@ v.$path.vloop_$net @I@ i.$path.iloop_$net \
+        @GATE@ v($path.${net}_loop) @AC@ $sweep @FILE@ $file] {
+alter @V@ acmag = 1
+@AC@
+alter @V@ acmag = 0
+let tv = -(@GATE@ + 1) / @GATE@
+set vplot = $curplot
+alter @I@ acmag = 1
+@AC@
+alter @I@ acmag = 0
+let ti = -i(@V@) / (i(@V@) + 1)
+let tvr = real({$vplot}.tv)
+let tvi = imag({$vplot}.tv)
+let tir = real(ti)
+let tii = imag(ti)
+wrdata @FILE@ tvr tvi tir tii
+destroy
+destroy $vplot
+}]
+}
+
+# The loop gain in a file of frequency, Tv and Ti written by a pair of
+# injections, as {freqs re im}
+proc ::lpf::bench::loop_gain {path} {
+    set freqs {}
+    set columns {{} {} {} {}}
+    foreach row [::lpf::spice::table $path] {
+        if {[llength $row] != 5} {
+            error "[file tail $path]: expected 5 columns, got '$row'"
+        }
+        lappend freqs [lindex $row 0]
+        for {set k 0} {$k < 4} {incr k} {
+            lset columns $k [list {*}[lindex $columns $k] [lindex $row [expr {$k + 1}]]]
+        }
+    }
+    return [list $freqs {*}[::lpf::measure::tian {*}$columns]]
+}
