@@ -159,4 +159,5 @@ C {lab_pin.sym} 2500 -280 0 0 {name=l110 sig_type=std_logic lab=zf}
 C {lab_pin.sym} 2500 -220 0 0 {name=l111 sig_type=std_logic lab=OUTN}
 T {Mirror-loaded pair drives the output loads' gates directly, for gain in the CM loop. Long devices give it about 38 dB at tt. Wide, so its vsg leaves MCT saturated at ss_cold} 1980 -480 0 0 0.2 0.2 {}
 T {CF1 and CF2 split its poles and RF moves their zero. zf carries no DM signal, so they load the outputs only as capacitance} 1980 -460 0 0 0.2 0.2 {}
+T {In OTA2 the pair is 24 x 3 um and MCT half as wide. At 48 x 6 um the pair's gate against RM1 and RM2 put a pole near the 0.5 MHz CM crossing (41 degrees at ss_cold_passives_low)} 1980 -440 0 0 0.2 0.2 {}
 T {Typed out by cells/gen/lpf_ota.tcl; edit that script, not this file} 0 -700 0 0 0.2 0.2 {}

@@ -22,7 +22,7 @@ C {lab_pin.sym} 420 -430 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 -370 0 0 {name=l14 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 380 -400 0 0 {name=l15 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 420 -400 0 0 {name=l16 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=MCT L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=MCT L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -370 0 0 {name=l18 sig_type=std_logic lab=ctail}
 C {lab_pin.sym} 580 -400 0 0 {name=l19 sig_type=std_logic lab=IB}
@@ -127,12 +127,12 @@ C {lab_pin.sym} 2200 -220 0 0 {name=l86 sig_type=std_logic lab=vcs}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -250 0 0 {name=CM2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2300 -280 0 0 {name=l87 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2300 -220 0 0 {name=l88 sig_type=std_logic lab=vcs}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -100 0 0 {name=MC1 L=6 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -100 0 0 {name=MC1 L=3 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -130 0 0 {name=l89 sig_type=std_logic lab=ctail}
 C {lab_pin.sym} 2020 -70 0 0 {name=l90 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1980 -100 0 0 {name=l91 sig_type=std_logic lab=vcs}
 C {lab_pin.sym} 2020 -100 0 0 {name=l92 sig_type=std_logic lab=ctail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -100 0 0 {name=MC2 L=6 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -100 0 0 {name=MC2 L=3 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -130 0 0 {name=l93 sig_type=std_logic lab=ctail}
 C {lab_pin.sym} 2220 -70 0 0 {name=l94 sig_type=std_logic lab=pcm}
 C {lab_pin.sym} 2180 -100 0 0 {name=l95 sig_type=std_logic lab=VCM}
@@ -159,4 +159,5 @@ C {lab_pin.sym} 2500 -280 0 0 {name=l110 sig_type=std_logic lab=zf}
 C {lab_pin.sym} 2500 -220 0 0 {name=l111 sig_type=std_logic lab=OUTN}
 T {Mirror-loaded pair drives the output loads' gates directly, for gain in the CM loop. Long devices give it about 38 dB at tt. Wide, so its vsg leaves MCT saturated at ss_cold} 1980 -480 0 0 0.2 0.2 {}
 T {CF1 and CF2 split its poles and RF moves their zero. zf carries no DM signal, so they load the outputs only as capacitance} 1980 -460 0 0 0.2 0.2 {}
+T {In OTA2 the pair is 24 x 3 um and MCT half as wide. At 48 x 6 um the pair's gate against RM1 and RM2 put a pole near the 0.5 MHz CM crossing (41 degrees at ss_cold_passives_low)} 1980 -440 0 0 0.2 0.2 {}
 T {Typed out by cells/gen/lpf_ota.tcl; edit that script, not this file} 0 -700 0 0 0.2 0.2 {}

@@ -13,12 +13,12 @@ set sizes {
     cmpair {48 6 8} cmload {2 8 1} cmcomp {24 24} cmnull 20
   }
   lpf_ota2 {
-    bias {20 1 5} tail {240 1 60} ctail {4 1 1}
+    bias {20 1 5} tail {240 1 60} ctail {2 1 1}
     pair {600 1.5 60} load {32 4 4} sense 1000 sensecap {26 26} sensesep 25
     driver {50 1 10} pload {9 1 1}
     miller {22 22} null 7.5
     cmsense 1000 cmsensecap {6 6}
-    cmpair {48 6 8} cmload {2 8 1} cmcomp {17 17} cmnull 14
+    cmpair {24 3 4} cmload {2 8 1} cmcomp {17 17} cmnull 14
   }
 }
 set cell [file rootname [file tail [lindex $argv 0]]]
@@ -91,5 +91,6 @@ cap CF1 2400 -250 {*}[size cmcomp] {c0 zf c1 OUTP}
 cap CF2 2500 -250 {*}[size cmcomp] {c0 zf c1 OUTN}
 note 1980 -480 "Mirror-loaded pair drives the output loads' gates directly, for gain in the CM loop. Long devices give it about 38 dB at tt. Wide, so its vsg leaves MCT saturated at ss_cold"
 note 1980 -460 "CF1 and CF2 split its poles and RF moves their zero. zf carries no DM signal, so they load the outputs only as capacitance"
+note 1980 -440 "In OTA2 the pair is 24 x 3 um and MCT half as wide. At 48 x 6 um the pair's gate against RM1 and RM2 put a pole near the 0.5 MHz CM crossing (41 degrees at ss_cold_passives_low)"
 
 save [lindex $argv 0]
