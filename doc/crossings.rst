@@ -48,8 +48,8 @@ where one extreme meets the other extreme of something else:
 ``make crossings`` runs tune (both ranges), stab, start (the two 10 us ramp
 cases, core first and I/O first) and thd (100 kHz range) at all five, from
 ``signoff/crossings/lpf_crossings.toml``, with the extracted lpf_rmos and
-schematic OTAs, replica and bias. It is not part of CI. The whole target took
-51 s on 8 cores in its last run.
+schematic OTAs, replica and bias. It is not part of CI. In its last run on
+8 cores, tune, stab, loops and thd took 43 s and start 1 min 26 s.
 
 Results
 -------
@@ -71,54 +71,57 @@ rows with the same figures (tune 2 %, pm_ota and pm_cmfb 55 degrees, startup
      - Start-up
      - THD, 100 kHz
    * - ss_hot
-     - 1.159 V, 1.171 V
+     - 1.159 V, 1.169 V
      - 0.010 %
-     - 63.7 deg
-     - 80.1 deg
-     - 50.9 dB
-     - 17.0 us
-     - -71.3 dB
+     - 63.6 deg
+     - 75.6 deg
+     - 29.8 dB
+     - 12.6 us
+     - -71.4 dB
    * - ff_hot_low
-     - 1.093 V, 1.106 V
+     - 1.093 V, 1.105 V
      - 0.023 %
-     - 63.3 deg
-     - 79.6 deg
-     - 58.7 dB
-     - 16.2 us
-     - -70.2 dB
+     - 64.6 deg
+     - 73.9 deg
+     - 29.5 dB
+     - 16.8 us
+     - -70.3 dB
    * - ff_cold
-     - 1.102 V, 1.112 V
-     - 0.011 %
-     - 64.2 deg
-     - 79.7 deg
-     - 53.9 dB
-     - 14.8 us
+     - 1.102 V, 1.111 V
+     - 0.009 %
+     - 64.4 deg
+     - 73.4 deg
+     - 28.6 dB
+     - 15.2 us
      - -60.7 dB
    * - ss_cold_passives_low
-     - 1.092 V, 1.096 V
-     - 0.006 %
-     - 60.9 deg
-     - 76.9 deg
-     - 49.0 dB
-     - 15.2 us
-     - -59.6 dB
+     - 1.092 V, 1.094 V
+     - 0.076 %
+     - 60.5 deg
+     - 70.8 deg
+     - 27.9 dB
+     - 10.6 us
+     - -59.4 dB
    * - ff_hot_passives_high
-     - 1.251 V, 1.299 V
-     - 0.010 %
-     - 58.1 deg
-     - 80.5 deg
-     - 48.5 dB
-     - 18.6 us
-     - -75.7 dB
+     - 1.251 V, 1.298 V
+     - 0.009 %
+     - 60.6 deg
+     - 73.6 deg
+     - 30.6 dB
+     - 17.7 us
+     - -75.6 dB
 
 Every block works at every crossing and every figure meets its row. The
-loaded GBW there is 23.5 to 29.2 MHz for lpf_ota1 and 35.2 to 43.3 MHz for
-lpf_ota2, and every OTA output sits within 4.1 mV of VCM.
+loaded GBW there is 24.7 to 30.0 MHz for lpf_ota1 and 35.3 to 43.2 MHz for
+lpf_ota2, and every OTA output sits within 5.1 mV of VCM. The CMFB gain is the
+output CM loop's return ratio at 10 Hz, least in the 400 kHz range.
+``signoff/lpf_crossing_rows.toml`` holds pm_cmfb at ff_hot_low and ff_cold in
+CI.
 
 Failures met
 ------------
 
-Two earlier runs of the same target failed:
+Three earlier runs of the same target failed:
 
 - With the OTAs sized before their bandwidth work (Miller capacitors of 2.1
   and 2.3 pF), the DM margin was 53.3 degrees at ss_cold_passives_low and
@@ -128,3 +131,6 @@ Two earlier runs of the same target failed:
 - At ff_cold the VC1 search of the 100 kHz range stopped after its 8 secant
   steps, and tune printed a 4.80 % error. The search now takes Illinois steps
   once the root is bracketed (see the design notes, section Benches).
+- start stopped at every crossing on an unknown kit cell, because its cell
+  list lacked the cells of lpf_ctrl, which start simulates. The list is now
+  that of ``signoff/lpf.toml``.
