@@ -39,8 +39,8 @@ Pins
      - Output, common mode 0.45 V, drives 2 pF per side
    * - VCM
      - analog
-     - 0.45 V common-mode reference. The pin carries 255 nA out of the
-       filter to 300 nA into it (see below)
+     - 0.45 V common-mode reference. The pin carries 305 nA out of the
+       filter to 408 nA into it (see below)
    * - VC1
      - 0.9 to 1.7 V
      - Tuning of f0, gates only
@@ -106,15 +106,15 @@ of VC1 (extracted lpf_rmos, other cells schematic).
    * - Corner
      - VCM pin current, into the pin (nA)
    * - tt
-     - -188 to -9
+     - -177 to +33
    * - ss_cold
-     - -131 to +217
+     - -108 to +308
    * - ff_hot
-     - -255 to -247
+     - -305 to -260
    * - ss_cold_passives_low
-     - -110 to +300
+     - -82 to +408
    * - ff_hot_passives_high
-     - -253 to -247
+     - -296 to -258
 
 The source that drives VCM must hold 0.45 V while it sinks or sources these
 currents. The testbenches drive it through 500 Ohm.
@@ -165,10 +165,12 @@ transistors simulate the extracted lpf_rmos (its parallel units merged) with
 the schematics of lpf_ota1, lpf_ota2, lpf_vc2 and lpf_bias, and ``func``,
 ``start`` and ``supply`` add lpf_ctrl as routed by the stock OpenROAD flow.
 ``supply`` runs CLK at 20 MHz and gives the worse of two windows, while
-lpf_ctrl counts after reset (278.2 uA at tt, of which lpf_ctrl draws 6.6 uA)
-and once READY is high (272.5 uA, lpf_ctrl 1.1 uA).
+lpf_ctrl counts after reset (278.0 uA at tt, of which lpf_ctrl draws 6.6 uA)
+and once READY is high (272.4 uA, lpf_ctrl 1.1 uA).
 Min and max run over the locked corners tt, ss_cold and ff_hot and the
 project's two passives crossings, and typical is the worst figure at tt.
+``signoff run signoff/lpf_crossing_rows.toml`` also holds pm_cmfb at the
+crossings ff_hot_low and ff_cold, where it reads 73.4 degrees or more.
 Mismatch rows use 30 fixed-seed samples at tt. The model row compares the
 real-number model with the transistors at the same corner and VC1. The logic
 rows simulate the RTL and the model in Icarus, and the flow rows come from

@@ -171,17 +171,27 @@ Stability bench
   GBW is the magnitude of the loaded gain at 1 MHz times 1 MHz, on its 20 dB a
   decade slope (13.0 and 17.0 MHz at tt for the OTAs of that time), and the
   loop's crossing is printed apart.
-- A Tian CM injection at the OTA's pins measured only the outer CM loop (about
-  -40 dB), because the CMFB loop closes inside lpf_ota. Fix: the CM loop gain is
-  taken from the response of the CMFB sense node to VCM, T / (1 + T). In a
-  scratch copy with a Tian break inside the OTA it agreed within 1.5 degrees.
+- The output CM loop was read from the sense node's response f to the OTA's
+  own CMFB reference, as f / (1 - f), which holds only where the reference
+  enters the loop as the sensed output does. In lpf_ota2 it does not. At
+  ff_hot the formula read 75.0 degrees at 1.73 MHz where a break at XMC1's
+  gate reads 48.8 degrees at 0.52 MHz, and at ss_cold_passives_low (100 kHz
+  range, VC1 = 0.9 V) the break reads 41.0 degrees. Cause: RM1 and RM2 against
+  the gate capacitance of the 48 x 6 um CMFB pair put a pole near the
+  crossing. Fix: ``stab`` breaks the loop at the CMFB pair's gate, and
+  lpf_ota2's pair is 24 x 3 um with MCT 2 um wide, which lowers the crossing.
+  In ``signoff run`` pm_cmfb reads 70.8 degrees or more at the five corners
+  and 73.4 degrees or more at ff_hot_low and ff_cold (52.1 and 53.0 degrees
+  before), with the DM margin and headroom unchanged. Larger CM1 and CM2
+  held the row at ss_cold, ss_cold_passives_low and ff_hot but cost up to
+  2 degrees of DM margin.
 - With a variant OTA at ss_cold, stab printed a CM margin of 443.2 degrees for
   a true 83.2, because cph unwraps from the first frequency point and can leave
   the crossing a whole turn high. Fix: a phase above 0 at the crossing is
   taken one turn down. The fixed testbench was run at tt with the current OTA
   (same figures as before); the variant that showed the fault was not rerun.
 - ngspice keeps the first definition of a repeated subcircuit and ignores the
-  later ones with a warning. The stability bench relies on this to place its
+  later ones with a warning. The model testbench relies on this to place its
   probed integrators ahead of the product's definitions.
 
 Benches

@@ -228,8 +228,8 @@ Review of the landed filter
 
 Once every row of the specification was met, the filter was reviewed again by
 reading its netlists and rerunning its testbenches, by a reviewer who had no
-part in its design. The review found four faults that no row caught. No limit
-was eased.
+part in its design. The review found four faults that no row caught (L1 to
+L4), and a later run found L5. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -280,6 +280,13 @@ was eased.
        give it.
      - ``loops`` prints the pin current at every corner in CI, and
        ``vcm_step`` before its step
+   * - L5
+     - ``stab`` read the output CM loop through the CMFB reference, which
+       enters lpf_ota2's loop unlike the output, and missed 41 degrees at
+       ss_cold_passives_low.
+     - Hides a missed pm_cmfb
+     - Break at the CMFB pair's gate, smaller pair in lpf_ota2
+     - ``stab`` (pm_cmfb)
 
 Review of the on-chip tuning loop
 ---------------------------------

@@ -14,102 +14,102 @@
      - Gap, 400 kHz (%)
      - Gap, 400 kHz, master in its 100 kHz network (%)
    * - tt
-     - 1.1275
+     - 1.1274
      - 1.1233
-     - 4.13
-     - 1.15
-     - 1.1371
+     - 4.06
+     - 1.13
+     - 1.1367
      - 1.1233
-     - 13.78
-     - 3.48
-     - 3.48
+     - 13.35
+     - 3.37
+     - 3.37
    * - ff_hot
      - 1.0113
      - 1.0101
-     - 1.24
-     - 0.51
-     - 1.0142
+     - 1.20
+     - 0.50
+     - 1.0138
      - 1.0100
-     - 4.14
-     - 1.66
-     - 1.66
+     - 3.74
+     - 1.52
+     - 1.51
    * - ff_hot_passives_high
-     - 1.2517
+     - 1.2512
      - 1.2348
-     - 16.90
-     - 1.53
-     - 1.3001
+     - 16.40
+     - 1.49
+     - 1.2981
      - 1.2348
-     - 65.33
-     - 4.46
-     - 4.46
+     - 63.33
+     - 4.37
+     - 4.37
    * - ss_cold
-     - 1.2810
+     - 1.2813
      - 1.2661
-     - 14.90
-     - 1.91
+     - 15.17
+     - 1.94
      - 1.3139
      - 1.2661
-     - 47.77
-     - 4.92
-     - 4.92
+     - 47.83
+     - 4.91
+     - 4.91
    * - ss_cold_passives_low
-     - 1.0916
+     - 1.0915
      - 1.0895
-     - 2.14
-     - 1.01
-     - 1.0948
+     - 2.04
+     - 0.97
+     - 1.0945
      - 1.0895
-     - 5.31
-     - 2.46
-     - 2.45
+     - 5.09
+     - 2.35
+     - 2.34
    * - ff_cold
-     - 1.1016
-     - 1.0980
-     - 3.60
-     - 1.16
-     - 1.1106
+     - 1.1017
      - 1.0979
-     - 12.68
-     - 3.69
-     - 3.68
+     - 3.72
+     - 1.20
+     - 1.1110
+     - 1.0979
+     - 13.09
+     - 3.80
+     - 3.80
    * - ff_hot_low
-     - 1.0931
+     - 1.0930
      - 1.0875
-     - 5.58
-     - 1.35
-     - 1.1055
+     - 5.50
+     - 1.33
+     - 1.1049
      - 1.0875
-     - 18.00
-     - 3.89
-     - 3.89
+     - 17.44
+     - 3.77
+     - 3.77
    * - ss_hot
      - 1.1590
      - 1.1539
-     - 5.09
-     - 1.12
-     - 1.1692
+     - 5.03
+     - 1.11
+     - 1.1686
      - 1.1539
-     - 15.24
-     - 3.10
-     - 3.09
+     - 14.70
+     - 2.99
+     - 2.99
    * - Mean
      -
      -
-     - 6.70
-     - 1.22
+     - 6.64
+     - 1.21
      -
      -
-     - 22.78
-     - 3.46
-     - 3.45
+     - 22.32
+     - 3.38
+     - 3.38
    * - Spread either way
      -
      -
-     - 10.20
-     - 0.71
+     - 9.76
+     - 0.73
      -
      -
-     - 42.55
-     - 1.79
-     - 1.80
+     - 41.01
+     - 1.87
+     - 1.87

@@ -48,22 +48,23 @@ lpf_bias. The eight corner runs took 26 s of wall time together.
 
 .. include:: gap_rows.rst
 
-- 100 kHz range: the gap is 1.22 % of f3dB on average, 0.71 % either way
-  about it (0.51 % at ff_hot to 1.91 % at ss_cold).
-- 400 kHz range: 3.46 % on average, 1.79 % either way (1.66 % at ff_hot to
-  4.92 % at ss_cold, and 4.46 % at ff_hot_passives_high).
+- 100 kHz range: the gap is 1.21 % of f3dB on average, 0.73 % either way
+  about it (0.50 % at ff_hot to 1.94 % at ss_cold).
+- 400 kHz range: 3.38 % on average, 1.87 % either way (1.52 % at ff_hot to
+  4.91 % at ss_cold, and 4.37 % at ff_hot_passives_high).
 
 The slope of f3dB against VC1 at the tuned point runs from 0.07 %/mV
 (ff_hot_passives_high, 400 kHz range) to 0.47 %/mV (ss_cold_passives_low), so
 the gap in mV alone says little. With C_S centred on each range's mean, the
-loop would leave the 100 kHz range within 0.7 % and the 400 kHz range within
-1.8 %, against the 2 % of the tuning rows.
+loop would leave the 100 kHz range within 0.8 % and the 400 kHz range within
+1.9 %, against the 2 % of the tuning rows.
 
 What sets the gap at ss_cold
 ----------------------------
 
-ss_cold gives the largest gap in both ranges (14.9 mV, 1.91 %, and 47.8 mV,
-4.92 %). We split it in scratch copies of the VC1 search outside the project,
+ss_cold gives the largest gap in both ranges (15.2 mV, 1.94 %, and 47.8 mV,
+4.91 %). We split it, before lpf_ota2's CMFB pair was made smaller (14.9 mV
+and 47.8 mV then), in scratch copies of the VC1 search outside the project,
 with behavioural OTAs in place of lpf_ota1 and lpf_ota2 and one change at a
 time. Each OTA figure was taken from ``stab`` at ss_cold at VC1 = 1.3 V in
 that range: loaded gain 66.4 dB and 59.6 dB (100 kHz) and 61.1 dB and 51.4 dB
@@ -108,7 +109,7 @@ that range: loaded gain 66.4 dB and 59.6 dB (100 kHz) and 61.1 dB and 51.4 dB
   the changes do not add.
 
 Only OTA bandwidth that tracks f0 over the corners would narrow the spread of
-the 400 kHz range below its 1.8 % either way. A master that holds an OTA, as
+the 400 kHz range below its 1.9 % either way. A master that holds an OTA, as
 the slaves do, would see the same loss, but at about 25 to 30 uA it needs
-more current than the supply row leaves today (278.1 uA at tt with lpf_ctrl
+more current than the supply row leaves today (278.0 uA at tt with lpf_ctrl
 counting, and 6 uA kept for the loop).

@@ -52,7 +52,7 @@ input offset, with r about 2.9).
 | VDDIO | 1.62 to 1.98 V | Tuning gates, replica, range switches, lpf_ctrl |
 | INP, INN | analog | Input, common mode 0.45 V, up to 0.8 Vpp differential |
 | OUTP, OUTN | analog | Output, common mode 0.45 V, drives 2 pF per side |
-| VCM | analog | 0.45 V common-mode reference; the replica sends about 250 nA out of the pin and the composites draw current in, so the pin current runs from 255 nA out to 300 nA in (`loops` testbench) |
+| VCM | analog | 0.45 V common-mode reference; the replica sends about 250 nA out of the pin and the composites draw current in, so the pin current runs from 305 nA out to 408 nA in (`loops` testbench) |
 | VC1 | 0.9 to 1.7 V | Tuning of f0, gates only |
 | IBIAS | analog | 10 uA reference current, sunk by the bias block |
 | RANGE | VDDIO logic | 0 selects 100 kHz, 1 selects 400 kHz |
@@ -75,9 +75,11 @@ model, the RTL or the routed lpf_ctrl. In that run `signoff/lpf.toml` ended
 SIGNOFF PASS, with all 21 rows met and its three planted faults caught, and
 `signoff/lpf_rmos.toml` ended SIGNOFF PASS, with its scaling row met (0.126 %,
 0.149 % and 0.103 % at tt, ss_cold and ff_hot against 2 %, extracted), DRC and
-LVS clean and its planted layout fault caught. The supply row reads 278.2 uA
-at tt with CLK at 20 MHz while lpf_ctrl counts, and 272.5 uA once READY is
-high (`signoff sim signoff/lpf.toml supply --corner tt`).
+LVS clean and its planted layout fault caught.
+`signoff/lpf_crossing_rows.toml` ended SIGNOFF PASS, with pm_cmfb met at the
+crossings ff_hot_low and ff_cold (73.4 degrees or more). The supply row reads
+278.0 uA at tt with CLK at 20 MHz while lpf_ctrl counts, and 272.4 uA once
+READY is high (`signoff sim signoff/lpf.toml supply --corner tt`).
 
 `signoff/pending` lists the OTA bandwidth and gain budgets of the
 architecture and the run time of the `start` testbench (about 5 to 9 minutes a
