@@ -165,8 +165,10 @@ transistors simulate the extracted lpf_rmos (its parallel units merged) with
 the schematics of lpf_ota1, lpf_ota2, lpf_vc2 and lpf_bias, and ``func``,
 ``start`` and ``supply`` add lpf_ctrl as routed by the stock OpenROAD flow.
 ``supply`` runs CLK at 20 MHz and gives the worse of two windows, while
-lpf_ctrl counts after reset (278.0 uA at tt, of which lpf_ctrl draws 6.6 uA)
-and once READY is high (272.4 uA, lpf_ctrl 1.1 uA).
+lpf_ctrl counts after reset (278.0 uA at tt, of which lpf_ctrl draws 6.6 uA
+in the kit's cell netlists, which carry no junction or wiring capacitance, so
+its share on silicon is higher) and once READY is high (272.4 uA, of which
+lpf_ctrl draws 1.1 uA in the same netlists, higher on silicon as well).
 Min and max run over the locked corners tt, ss_cold and ff_hot and the
 project's two passives crossings, and typical is the worst figure at tt.
 ``signoff run signoff/lpf_crossing_rows.toml`` also holds pm_cmfb at the
