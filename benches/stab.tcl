@@ -96,8 +96,7 @@ destroy
             # gain near unity.
             append deck [string map [list @INT@ xdut.xint$stage @S@ xdut.s$stage \
                 @OA@ [lindex $outputs 0] @OB@ [lindex $outputs 1] @AC@ $dmSweep \
-                @GBW@ [file join $dir gbw${stage}_$tag.txt] \
-                @FILE@ [file join $dir dm${stage}_$tag.txt]] {
+                @GBW@ [file join $dir gbw${stage}_$tag.txt]] {
 alter v.@INT@.vpa acmag = 0.5
 alter v.@INT@.vpb acmag = 0.5
 alter v.@INT@.vpb acphase = 180
@@ -118,14 +117,7 @@ alter i.@INT@.ipa acmag = 0
 alter i.@INT@.ipb acmag = 0
 let ia = i(v.@INT@.vpa) - i(v.@INT@.vpb)
 let ti = -ia / (ia + 1)
-let tvr = real({$vplot}.tv)
-let tvi = imag({$vplot}.tv)
-let tir = real(ti)
-let tii = imag(ti)
-wrdata @FILE@ tvr tvi tir tii
-destroy
-destroy $vplot
-}]
+}][::lpf::bench::ratios [file join $dir dm${stage}_$tag.txt]]
 
             # OUTPUT CM LOOP
             append deck [::lpf::bench::injection xdut.xint$stage.xota vcs $cmSweep \

@@ -315,7 +315,7 @@ proc ::lpf::bench::columns {path start indexes} {
 # v(NET_loop) + 1.
 proc ::lpf::bench::injection {path net sweep file} {
     return [string map [list @V@ v.$path.vloop_$net @I@ i.$path.iloop_$net \
-        @GATE@ v($path.${net}_loop) @AC@ $sweep @FILE@ $file] {
+        @GATE@ v($path.${net}_loop) @AC@ $sweep] {
 alter @V@ acmag = 1
 @AC@
 alter @V@ acmag = 0
@@ -325,7 +325,13 @@ alter @I@ acmag = 1
 @AC@
 alter @I@ acmag = 0
 let ti = -i(@V@) / (i(@V@) + 1)
-let tvr = real({$vplot}.tv)
+}][ratios $file]
+}
+
+# Control lines that write Tv, kept in the plot named by $vplot, and Ti, in
+# the current plot, to FILE, and drop both plots
+proc ::lpf::bench::ratios {file} {
+    return [string map [list @FILE@ $file] {let tvr = real({$vplot}.tv)
 let tvi = imag({$vplot}.tv)
 let tir = real(ti)
 let tii = imag(ti)
