@@ -270,9 +270,9 @@ Known limits
 - The loaded GBW of both OTAs stays below the architecture's 40 MHz budget
   (22.1 MHz for lpf_ota1 at ss_cold), and lpf_ota1's loaded gain is 57.6 dB
   against a 60 dB budget at ff_hot. Every function row is met with them.
-- The ``start`` testbench took about 5 to 9 minutes a corner in the clean run
+- The ``start`` testbench took about 3 to 7 minutes a corner in the clean run
   above, with lpf_ctrl in its seven transients, over the 2 minutes a
-  testbench may take. The whole ``.ci/run`` took 15 min 22 s on 8 cores.
+  testbench may take. The whole ``.ci/run`` took 12 min 10 s on 8 cores.
 - Both are listed in ``signoff/pending``.
 - The curves above come from ``make datasheet`` and ``make sweeps`` before
   the OTAs were resized for current and headroom, and were not drawn again.

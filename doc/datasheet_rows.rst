@@ -17,36 +17,36 @@
      - From
    * - function_tt
      - at most 0.5
-     - 0.08881
-     - 0.08881
-     - 0.08881
+     - 0.07838
+     - 0.07838
+     - 0.07838
      - dB
      - pass
      - func
      - transistors, lpf_rmos extracted, other cells schematic
    * - function
      - at most 0.5
-     - 0.078
-     - 0.08881
-     - 0.1164
+     - 0.0739
+     - 0.07838
+     - 0.1267
      - dB
      - pass
      - func
      - transistors, lpf_rmos extracted, other cells schematic
    * - tune_100k
      - at most 2
-     - 0.004482
-     - 0.02106
-     - 0.02106
+     - 0.005206
+     - 0.02091
+     - 0.02091
      - %
      - pass
      - tune
      - transistors, lpf_rmos extracted, other cells schematic
    * - tune_400k
      - at most 2
-     - 0.006733
-     - 0.009528
-     - 0.01338
+     - 0.002253
+     - 0.009158
+     - 0.09928
      - %
      - pass
      - tune
@@ -54,8 +54,8 @@
    * - thd_100k
      - at most -45
      - -75.59
-     - -64.02
-     - -59.62
+     - -64.05
+     - -59.37
      - dB
      - pass
      - thd
@@ -63,62 +63,62 @@
    * - thd_100k_stretch
      - at most -55 (stretch)
      - -75.59
-     - -64.02
-     - -59.62
+     - -64.05
+     - -59.37
      - dB
      - not judged
      - thd
      - transistors, lpf_rmos extracted, other cells schematic
    * - thd_400k_stretch
      - at most -55 (stretch)
-     - -71.82
-     - -61.87
-     - -60.2
+     - -71.87
+     - -61.73
+     - -60.08
      - dB
      - not judged
      - thd
      - transistors, lpf_rmos extracted, other cells schematic
    * - hd2_mismatch
      - at most -50
-     - -136.7
-     - -76.45
-     - -76.45
+     - -132
+     - -76.5
+     - -76.5
      - dBc
      - pass
      - hd2
      - transistors, lpf_rmos extracted, other cells schematic
    * - offset_100k
      - at most 6
-     - 2.857
-     - 2.857
-     - 2.857
+     - 2.861
+     - 2.861
+     - 2.861
      - mV
      - pass
      - offset
      - transistors, lpf_rmos extracted, other cells schematic
    * - offset_400k
      - at most 6
-     - 2.858
-     - 2.858
-     - 2.858
+     - 2.864
+     - 2.864
+     - 2.864
      - mV
      - pass
      - offset
      - transistors, lpf_rmos extracted, other cells schematic
    * - pm_ota
      - at least 55
-     - 60.51
+     - 60.45
      - 64.83
-     - 83.52
+     - 83.56
      - deg
      - pass
      - stab
      - transistors, lpf_rmos extracted, other cells schematic
    * - pm_cmfb
      - at least 55
-     - 67.5
-     - 77.33
-     - 101.7
+     - 70.81
+     - 74.84
+     - 85.66
      - deg
      - pass
      - stab
@@ -126,26 +126,26 @@
    * - startup
      - at most 100
      - 0
-     - 16.39
-     - 17.53
+     - 16.45
+     - 17.69
      - us
      - pass
      - start
      - transistors, lpf_rmos extracted, other cells schematic
    * - supply_current
      - at most 300
-     - 278.2
-     - 278.2
-     - 278.2
+     - 278
+     - 278
+     - 278
      - uA
      - pass
      - supply
      - transistors, lpf_rmos extracted, other cells schematic
    * - model_f3db
      - at most 3
-     - 0.8702
-     - 0.9055
-     - 1.718
+     - 1.012
+     - 1.012
+     - 1.783
      - %
      - pass
      - model
@@ -197,26 +197,26 @@
      - routed lpf_ctrl
    * - pm_cm1
      - at least 55
-     - 57.76
+     - 57.94
      - 82.84
-     - 84.32
+     - 84.31
      - deg
      - pass
      - loops
      - transistors, lpf_rmos extracted, other cells schematic
    * - pm_vc2
      - at least 55
-     - 78.76
+     - 78.81
      - 78.89
-     - 79.11
+     - 79.06
      - deg
      - pass
      - loops
      - transistors, lpf_rmos extracted, other cells schematic
    * - tail_headroom
      - at least 20
-     - 35.74
-     - 249.1
+     - 35.95
+     - 249.2
      - 265.3
      - mV
      - pass

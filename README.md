@@ -82,10 +82,10 @@ crossings ff_hot_low and ff_cold (73.4 degrees or more). The supply row reads
 READY is high (`signoff sim signoff/lpf.toml supply --corner tt`).
 
 `signoff/pending` lists the OTA bandwidth and gain budgets of the
-architecture and the run time of the `start` testbench (about 5 to 9 minutes a
-corner in that run, against 2 minutes). `.ci/run` took 15 min 22 s on 8 cores
-(66 CPU minutes), of which `signoff run signoff/lpf.toml` took 11 min 42 s for
-the rows and 1 min 50 s for the faults.
+architecture and the run time of the `start` testbench (about 3 to 7 minutes a
+corner in that run, against 2 minutes). `.ci/run` took 12 min 10 s on 8 cores
+(48 CPU minutes), of which `signoff run signoff/lpf.toml` took 8 min 59 s for
+the rows and 1 min 13 s for the faults.
 
 ## Tools and commands
 
